@@ -1,0 +1,718 @@
+namespace eval ::bench {
+    variable root [file normalize [file join [file dirname [file normalize [info script]]] .. ..]]
+    variable env
+}
+
+source [file join $::bench::root meas measure.tcl]
+source [file join $::bench::root meas spice.tcl]
+
+# RUN ENVIRONMENT
+
+# signoff starts every command bench with these set. A bench run by hand
+# gets the same error as one whose header is missing.
+proc ::bench::setup {} {
+    variable env
+    set env [dict create]
+    foreach {key name} {
+        header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR
+        corner SIGNOFF_CORNER vdd SIGNOFF_VDD vddd SIGNOFF_VDDD temp SIGNOFF_TEMP
+    } {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "bench: $name is not set; run the bench through signoff"
+        }
+        dict set env $key $::env($name)
+    }
+    foreach key {header netlist} {
+        if {![file isfile [dict get $env $key]]} {
+            error "bench: [dict get $env $key] does not exist"
+        }
+    }
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    dict set env seed $seed
+    meas::spice_init [dict get $env dir]
+    return $env
+}
+
+proc ::bench::get {key} {
+    variable env
+    return [dict get $env $key]
+}
+
+# Figures go to stdout as 'name = value'; everything else goes to stderr so
+# that signoff never reads a progress line as a figure.
+proc ::bench::figure {name value {format %.4g}} {
+    puts stdout "$name = [format $format $value]"
+    flush stdout
+}
+
+proc ::bench::note {text} {
+    puts stderr $text
+    flush stderr
+}
+
+# DECK PIECES
+
+# The upper levels are included here, the leaf cells come from signoff's
+# netlist. The form of the top follows the analysis:
+#   whole     the macro as drawn, for transients of the whole circuit
+#   held      the whole macro with the oscillator's comparator outputs held,
+#             so that the operating point of the small-signal analyses
+#             exists (a free-running oscillator has none)
+# Each form keeps every device in its place, so that every device keeps its
+# mismatch draw: ngspice draws instance by instance.
+proc ::bench::head {title {form whole}} {
+    variable root
+    # 1 and 0 name the forms of an earlier version: with and without a
+    # running oscillator
+    set form [string map {1 whole 0 held} $form]
+    set text "* $title\n"
+    append text ".include [get header]\n.include [get netlist]\n"
+    append text ".include [file join $root spice nelif_biquad.sp]\n"
+    switch -- $form {
+        whole {
+            append text ".include [file join $root spice nelif_osc.sp]\n"
+            append text ".include [file join $root spice nelif_top.sp]\n"
+        }
+        held {
+            append text [oscillator_held]
+            append text ".include [file join $root spice nelif_top.sp]\n"
+        }
+        default {
+            error "bench: unknown form \"$form\" of the top"
+        }
+    }
+    return $text
+}
+
+proc ::bench::read_spice {name} {
+    variable root
+    set path [file join $root spice $name.sp]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::bench::oscillator_held {} {
+    set text [read_spice nelif_osc]
+    set pattern {(?n)^xcomp q qb (.*)$}
+    if {![regexp $pattern $text]} {
+        error "bench: nelif_osc has no comparator instance 'xcomp q qb ...' to hold"
+    }
+    regsub $pattern $text {xcomp q_open qb_open \1
+vhold_q q vss 0
+vhold_qb qb vss dc {vdd}} text
+    return $text
+}
+
+# Supplies ramp over 1 us for transients started with uic. The DC value
+# serves the operating point of the small-signal analyses. A ramped
+# reference current made ngspice stop on 'timestep too small' at iref, so
+# the reference is on from the start.
+proc ::bench::supplies {} {
+    return [string map [list @VDD@ [get vdd] @VDDD@ [get vddd]] {
+vsupply vdd 0 dc @VDD@ pwl(0 0 1u @VDD@)
+vlogic vddd 0 dc @VDDD@ pwl(0 0 1u @VDDD@)
+iref vdd iref 10u
+rref vdd iref 10meg
+}]
+}
+
+# The code reaches the DAC through kit buffers on the logic supply, as it
+# does from tune_ctrl. The bit sources are plain DC, so that alterparam
+# changes them between analyses and alter changes them inside a paused
+# transient.
+proc ::bench::code_drivers {code} {
+    set text ".param [code_params $code]\n"
+    for {set bit 0} {$bit < 7} {incr bit} {
+        append text "vbit$bit bit$bit 0 dc {b$bit*[get vddd]}\n"
+        append text "xbuf$bit code$bit bit$bit vddd 0 sg13g2_buf_1\n"
+    }
+    return $text
+}
+
+proc ::bench::code_params {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 127} {
+        error "bench: code \"$code\" is not an integer from 0 to 127"
+    }
+    set params {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend params "b$bit=[expr {($code >> $bit) & 1}]"
+    }
+    return [join $params " "]
+}
+
+# ngspice's alterparam takes one parameter a command
+proc ::bench::alterparams {code} {
+    set commands {}
+    foreach assignment [code_params $code] {
+        lappend commands "alterparam $assignment"
+    }
+    return [join $commands \n]
+}
+
+proc ::bench::macro {} {
+    return "xmacro in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm iref code0 code1 code2 code3 code4 code5 code6 osc vdd 0 nelif_top\n"
+}
+
+# Mixer model: a quadrature source behind 2 kOhm and 0.5 pF a pin, biased
+# at the macro's vcm. sign = -1 puts Q 90 degrees behind I (the wanted
+# channel), +1 ahead of it (the image).
+proc ::bench::source_ac {} {
+    return "
+.param sq=-1
+vsip sip vcm dc 0 ac 0.5 0
+vsin sin vcm dc 0 ac 0.5 180
+vsqp sqp vcm dc 0 ac 0.5 {90*sq}
+vsqn sqn vcm dc 0 ac 0.5 {180+90*sq}
+[source_pins]"
+}
+
+# A tone of vpp differential peak-to-peak on each input pair.
+proc ::bench::source_tone {vpp frequency sign {delay 0}} {
+    set phase [expr {90 * $sign}]
+    set amplitude [expr {$vpp / 4.0}]
+    return "
+vsip sip vcm sin(0 $amplitude $frequency $delay 0 0)
+vsin sin vcm sin(0 -$amplitude $frequency $delay 0 0)
+vsqp sqp vcm sin(0 $amplitude $frequency $delay 0 $phase)
+vsqn sqn vcm sin(0 -$amplitude $frequency $delay 0 $phase)
+[source_pins]"
+}
+
+proc ::bench::source_pins {} {
+    return {
+rsip sip in_ip 2k noisy=0
+rsin sin in_in 2k noisy=0
+rsqp sqp in_qp 2k noisy=0
+rsqn sqn in_qn 2k noisy=0
+csip in_ip 0 0.5p
+csin in_in 0 0.5p
+csqp in_qp 0 0.5p
+csqn in_qn 0 0.5p
+}
+}
+
+# Limiter model: the gates of an sg13_lv_nmos pair and 50 fF a pin.
+proc ::bench::limiter {} {
+    set text ""
+    foreach pin {out_ip out_in out_qp out_qn} {
+        append text "xlim_$pin 0 $pin 0 0 sg13_lv_nmos w=10u l=0.5u\n"
+        append text "clim_$pin $pin 0 50f\n"
+    }
+    return $text
+}
+
+# TRIM SEARCH
+
+# The search runs as one transient that is paused at each new code: the
+# macro starts up once, and each code costs only the DAC settling and a
+# few periods. ngspice keeps the mismatch draws of the whole netlist.
+proc ::bench::search_start {session code} {
+    variable search
+    set counts [expr {[info exists search] && [dict exists $search counts] ? [dict get $search counts] : {}}]
+    set search [dict create session $session time 4e-6 code $code counts $counts]
+    meas::spice_cmd $session "stop when time = 4u\ntran 2n 400u 0 10n uic"
+    return [count_window $session 4e-6 $code]
+}
+
+proc ::bench::count_at {code} {
+    variable search
+    set session [dict get $search session]
+    set time [dict get $search time]
+    set settle [expr {abs($code - [dict get $search code]) > 8 ? 2.5e-6 : 1.5e-6}]
+    set commands {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend commands "alter vbit$bit dc = [expr {(($code >> $bit) & 1) * [get vddd]}]"
+    }
+    set start [expr {$time + $settle}]
+    lappend commands "stop when time = [format %.4g $start]" resume
+    meas::spice_cmd $session [join $commands \n]
+    dict set search code $code
+    return [count_window $session $start $code]
+}
+
+# Runs 2 us more and counts whole periods between the first and last rise.
+proc ::bench::count_window {session start code} {
+    variable search
+    set stop [expr {$start + 2e-6}]
+    set half [expr {[get vdd] / 2.0}]
+    set from [format %.6g $start]
+    set to [format %.6g $stop]
+    set text [meas::spice_cmd $session [join [list \
+        "stop when time = $to" resume \
+        "meas tran rise_first when v(osc)=$half rise=1 from=$from to=$to" \
+        "meas tran rise_second when v(osc)=$half rise=2 from=$from to=$to" \
+        "meas tran rise_last when v(osc)=$half rise=last from=$from to=$to"] \n]]
+    dict set search time $stop
+    set count [meas::window_count [meas::printed_value $text rise_first] \
+        [meas::printed_value $text rise_second] [meas::printed_value $text rise_last]]
+    note "code $code: count [format %.2f $count]"
+    dict set search counts $code $count
+    return $count
+}
+
+# The locked codes of the macro at this corner and sample, found on the
+# whole top with its inputs at rest.
+proc ::bench::locked_codes {title} {
+    set deck [head $title whole]
+    append deck [supplies] [code_drivers 64] [macro] [source_ac] [limiter]
+    set codes [dict get [search $deck [get dir]] codes]
+    note "locked codes: $codes"
+    return $codes
+}
+
+# ngspice stops now and then with 'timestep too small' in the comparator's
+# regenerative transitions, at a time that moves with any numerical
+# setting. A failed search is run again in a new session with another
+# setting, and keeps the counts found so far.
+proc ::bench::search {deck dir} {
+    set counts [dict create]
+    set settings {{} {.option reltol=5e-5} {.option cshunt=1e-14} {.option reltol=2e-4}}
+    foreach setting $settings {
+        set session [meas::spice_open $dir "$deck$setting\n" search]
+        try {
+            if {[dict size $counts] == 0} {
+                dict set counts 64 [search_start $session 64]
+            } else {
+                set code [lindex [dict keys $counts] end]
+                search_start $session $code
+            }
+            set result [meas::search_locked ::bench::count_at $counts]
+            meas::spice_close $session
+            return $result
+        } trap {} {message} {
+            catch {meas::spice_close $session}
+            if {![string match -nocase "*timestep too small*" $message]} {
+                error $message
+            }
+            variable search
+            note "search stopped by ngspice ($message); running it again with '$setting' changed"
+            if {[info exists search] && [dict exists $search counts]} {
+                set counts [dict merge $counts [dict get $search counts]]
+            }
+        }
+    }
+    error "bench: the trim search failed with every numerical setting"
+}
+
+# DAC AND CMFB BENCHES
+
+# Largest centre step between adjacent codes and the margin by which codes
+# 0 and 127 span the target, both in percent of the target. A code whose
+# centre is undefined (an empty entry) gives the failing pair 100 and -100.
+proc ::bench::dac_figures {centres target_hz} {
+    if {[llength $centres] != 128} {
+        error "dac_figures: [llength $centres] centres, expected one for each of the 128 codes"
+    }
+    set target [meas::to_number $target_hz "dac_figures: target"]
+    if {$target <= 0} {
+        error "dac_figures: target $target_hz Hz is not positive"
+    }
+    set values {}
+    set missing {}
+    set code 0
+    foreach centre $centres {
+        if {$centre eq ""} {
+            lappend missing $code
+            lappend values ""
+        } else {
+            set value [meas::to_number $centre "dac_figures: centre of code $code"]
+            if {$value <= 0} {
+                error "dac_figures: centre of code $code ($centre Hz) is not positive"
+            }
+            lappend values $value
+        }
+        incr code
+    }
+    if {[llength $missing] > 0} {
+        return [dict create max_step_pct 100.0 range_margin_pct -100.0 \
+            largest_step_code "" reversals {} missing $missing]
+    }
+
+    set largest 0.0
+    set largest_code 0
+    set reversals {}
+    for {set code 1} {$code < 128} {incr code} {
+        set step [expr {[lindex $values $code] - [lindex $values $code-1]}]
+        if {$step < 0} {
+            lappend reversals [expr {$code - 1}]
+        }
+        if {abs($step) > $largest} {
+            set largest [expr {abs($step)}]
+            set largest_code [expr {$code - 1}]
+        }
+    }
+    set below [expr {$target - [lindex $values 0]}]
+    set above [expr {[lindex $values 127] - $target}]
+    return [dict create max_step_pct [expr {$largest / $target * 100.0}] \
+        range_margin_pct [expr {min($below, $above) / $target * 100.0}] \
+        largest_step_code $largest_code reversals $reversals missing {}]
+}
+
+# Moves the bit sources to another code with alter, which needs no reset
+# between analyses and keeps the mismatch draws of the whole netlist.
+proc ::bench::code_alters {code} {
+    set commands {}
+    foreach assignment [code_params $code] {
+        regexp {^b([0-9])=([01])$} $assignment -> bit value
+        lappend commands "alter vbit$bit dc = [expr {$value * [get vddd]}]"
+    }
+    return [join $commands \n]
+}
+
+# NETLIST VARIANTS
+
+# Continuation lines are joined and comments dropped, so that every element
+# is one line of words.
+proc ::bench::logical_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set cut [string first ";" $line]
+        if {$cut >= 0} {
+            set line [string trimright [string range $line 0 $cut-1]]
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "netlist: continuation line \"$line\" has no line to continue"
+            }
+            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+        } elseif {$line ne ""} {
+            lappend lines $line
+        }
+    }
+    set result {}
+    foreach line $lines {
+        lappend result [regexp -all -inline {(?:[^\s\{]|\{[^\}]*\})+} $line]
+    }
+    return $result
+}
+
+proc ::bench::subckt_lines {text name} {
+    set block {}
+    set found 0
+    set inside 0
+    foreach words [logical_lines $text] {
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside && $keyword eq ".subckt" && [lindex $words 1] eq $name} {
+            if {$found} {
+                error "netlist: subcircuit $name is defined twice"
+            }
+            set inside 1
+            set block [list $words]
+        } elseif {$inside} {
+            lappend block $words
+            if {$keyword eq ".ends"} {
+                set inside 0
+                set found 1
+            } elseif {$keyword eq ".subckt"} {
+                error "netlist: subcircuit $name holds another definition"
+            }
+        }
+    }
+    if {$inside} {
+        error "netlist: subcircuit $name has no .ends"
+    }
+    if {!$found} {
+        error "netlist: no subcircuit $name"
+    }
+    return $block
+}
+
+proc ::bench::lines_text {lines} {
+    set text ""
+    foreach words $lines {
+        append text [join $words " "] \n
+    }
+    return $text
+}
+
+# An instance line is name, nodes, cell, parameters. The cell is the last
+# word before the first parameter (a word with '=').
+proc ::bench::instance_parts {words} {
+    if {![string match -nocase x* [lindex $words 0]]} {
+        error "netlist: \"[join $words]\" is not a subcircuit instance"
+    }
+    set cell [llength $words]
+    while {$cell > 0 && [string first = [lindex $words $cell-1]] >= 0} {
+        incr cell -1
+    }
+    incr cell -1
+    if {$cell < 2} {
+        error "netlist: instance \"[join $words]\" has no nodes"
+    }
+    return [list [lindex $words 0] [lrange $words 1 $cell-1] [lindex $words $cell] \
+        [lrange $words $cell+1 end]]
+}
+
+proc ::bench::subckt_pins {words} {
+    set pins {}
+    foreach word [lrange $words 2 end] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend pins $word
+    }
+    return $pins
+}
+
+# Renames the subcircuit and adds pins after its last one
+proc ::bench::subckt_variant {lines name pins} {
+    set header [lindex $lines 0]
+    set old [lindex $header 1]
+    set count [llength [subckt_pins $header]]
+    set header [linsert [lreplace $header 1 1 $name] [expr {2 + $count}] {*}$pins]
+    set footer [lindex $lines end]
+    if {[llength $footer] > 1} {
+        if {[lindex $footer 1] ne $old} {
+            error "netlist: subcircuit $old ends as [lindex $footer 1]"
+        }
+        set footer [list [lindex $footer 0] $name]
+    }
+    return [concat [list $header] [lrange $lines 1 end-1] [list $footer]]
+}
+
+proc ::bench::find_instance {lines instance cell} {
+    set found {}
+    set index 0
+    foreach words $lines {
+        if {[string equal -nocase [lindex $words 0] $instance]} {
+            lappend found $index
+        }
+        incr index
+    }
+    if {[llength $found] != 1} {
+        error "netlist: [llength $found] instances named $instance, expected one"
+    }
+    set index [lindex $found 0]
+    lassign [instance_parts [lindex $lines $index]] name nodes actual parameters
+    if {$actual ne $cell} {
+        error "netlist: $instance is a $actual, expected a $cell"
+    }
+    return $index
+}
+
+# Points one instance at a variant cell, with nodes added for its new pins
+proc ::bench::swap_instance {lines instance cell variant nodes} {
+    set index [find_instance $lines $instance $cell]
+    lassign [instance_parts [lindex $lines $index]] name old_nodes actual parameters
+    set words [concat [list $name] $old_nodes $nodes [list $variant] $parameters]
+    return [lreplace $lines $index $index $words]
+}
+
+proc ::bench::drop_instance {lines instance cell} {
+    set index [find_instance $lines $instance $cell]
+    return [lreplace $lines $index $index]
+}
+
+# Moves one node of one instance to another net
+proc ::bench::reconnect {lines instance cell position old new} {
+    set index [find_instance $lines $instance $cell]
+    lassign [instance_parts [lindex $lines $index]] name nodes actual parameters
+    if {$position >= [llength $nodes] || [lindex $nodes $position] ne $old} {
+        error "netlist: node $position of $instance is not $old"
+    }
+    set nodes [lreplace $nodes $position $position $new]
+    return [lreplace $lines $index $index [concat [list $name] $nodes [list $actual] $parameters]]
+}
+
+# Splits a net of a subcircuit in two. Every terminal on the net must be
+# listed, as {instance position} with position counted from 0 among the
+# instance's nodes, either for the driven side or for the load side, so
+# that a changed cell stops the bench instead of being split blindly.
+proc ::bench::split_net {lines net driven load driven_terminals load_terminals} {
+    if {[lsearch -exact [subckt_pins [lindex $lines 0]] $net] >= 0} {
+        error "netlist: $net is a pin of [lindex $lines 0 1] and cannot be split inside it"
+    }
+    set sides [dict create]
+    foreach side [list $driven $load] terminals [list $driven_terminals $load_terminals] {
+        foreach terminal $terminals {
+            lassign $terminal instance position
+            dict set sides [string tolower $instance],$position [list $side 0]
+        }
+    }
+    set result [list [lindex $lines 0]]
+    foreach words [lrange $lines 1 end-1] {
+        if {[lsearch -exact $words $net] < 0} {
+            lappend result $words
+            continue
+        }
+        lassign [instance_parts $words] name nodes cell parameters
+        if {[lsearch -exact [concat [list $cell] $parameters] $net] >= 0} {
+            error "netlist: $net is not a node of $name"
+        }
+        set position 0
+        foreach node $nodes {
+            if {$node eq $net} {
+                set key [string tolower $name],$position
+                if {![dict exists $sides $key]} {
+                    error "netlist: node $position of $name is on $net but on neither side of the split"
+                }
+                lset nodes $position [lindex [dict get $sides $key] 0]
+                dict set sides $key [list [lindex [dict get $sides $key] 0] 1]
+            }
+            incr position
+        }
+        lappend result [concat [list $name] $nodes [list $cell] $parameters]
+    }
+    dict for {key entry} $sides {
+        if {![lindex $entry 1]} {
+            error "netlist: node [lindex [split $key ,] 1] of [lindex [split $key ,] 0] is not on $net"
+        }
+    }
+    lappend result [lindex $lines end]
+    return $result
+}
+
+# LOOP GAIN
+
+# A voltage source sits in the split, from the driven side to the load
+# side, and a current source feeds the load side. Both are idle (a short
+# and an open) until measure_loop drives one of them.
+proc ::bench::injection {driven load} {
+    return "vinject $load $driven dc 0 ac 0\niinject 0 $load dc 0 ac 0\n"
+}
+
+# Middlebrook's double injection. With the voltage driven, tv is
+# -v(driven)/v(load); with the current driven, ti is -i(driven)/i(load),
+# the currents into and out of the injection node. Their combination is
+# the loop gain at the split whatever the impedance on either side.
+proc ::bench::measure_loop {session driven load sweep name} {
+    set dir [get dir]
+    set voltage [file join $dir ${name}_tv.txt]
+    set current [file join $dir ${name}_ti.txt]
+    meas::spice_cmd $session [join [list \
+        "alter vinject acmag = 1" "alter iinject acmag = 0" "ac $sweep" \
+        "let tv = -v($driven) / v($load)" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata $voltage tv" \
+        "alter vinject acmag = 0" "alter iinject acmag = 1" "ac $sweep" \
+        "let ti = i(vinject) / (1 - i(vinject))" \
+        "wrdata $current ti" "alter iinject acmag = 0"] \n]
+    set tv [meas::read_table $voltage]
+    set ti [meas::read_table $current]
+    foreach table [list $tv $ti] key {tv ti} {
+        if {![dict exists $table re($key)]} {
+            error "measure_loop: $name: $key was not written as a complex vector"
+        }
+    }
+    if {[dict get $tv frequency] ne [dict get $ti frequency]} {
+        error "measure_loop: $name: the two sweeps have different frequencies"
+    }
+    set gains [loop_gain [pairs [dict get $tv re(tv)] [dict get $tv im(tv)]] \
+        [pairs [dict get $ti re(ti)] [dict get $ti im(ti)]]]
+    return [dict create frequency [dict get $tv frequency] gain $gains]
+}
+
+proc ::bench::pairs {real imaginary} {
+    set result {}
+    foreach re $real im $imaginary {
+        lappend result [list $re $im]
+    }
+    return $result
+}
+
+# T = (tv ti - 1) / (tv + ti + 2), point by point, as {re im} pairs
+proc ::bench::loop_gain {tv ti} {
+    if {[llength $tv] != [llength $ti] || [llength $tv] == 0} {
+        error "loop_gain: [llength $tv] voltage and [llength $ti] current ratios"
+    }
+    set result {}
+    set index 0
+    foreach v $tv i $ti {
+        if {[llength $v] != 2 || [llength $i] != 2} {
+            error "loop_gain: point $index is not a pair {re im}"
+        }
+        lassign [meas::to_numbers $v "loop_gain: voltage ratio $index"] a b
+        lassign [meas::to_numbers $i "loop_gain: current ratio $index"] c d
+        set top_re [expr {$a * $c - $b * $d - 1.0}]
+        set top_im [expr {$a * $d + $b * $c}]
+        set bottom_re [expr {$a + $c + 2.0}]
+        set bottom_im [expr {$b + $d}]
+        set size [expr {$bottom_re * $bottom_re + $bottom_im * $bottom_im}]
+        if {$size == 0} {
+            error "loop_gain: tv + ti + 2 is zero at point $index"
+        }
+        lappend result [list \
+            [expr {($top_re * $bottom_re + $top_im * $bottom_im) / $size}] \
+            [expr {($top_im * $bottom_re - $top_re * $bottom_im) / $size}]]
+        incr index
+    }
+    return $result
+}
+
+# Phase margin of a loop gain T (negative feedback: T > 0 at low frequency)
+# at every frequency where |T| crosses 1, interpolated in log frequency.
+# The margin is the worst crossing. A loop that never crosses, whose gain
+# is still above 1 at the end of the sweep, or that is positive feedback
+# at low frequency, gets a margin of 0 and says why in its status.
+proc ::bench::phase_margin {freqs gains} {
+    if {[llength $freqs] != [llength $gains]} {
+        error "phase_margin: [llength $freqs] frequencies but [llength $gains] gains"
+    }
+    if {[llength $freqs] < 3} {
+        error "phase_margin: needs at least 3 points, got [llength $freqs]"
+    }
+    set freqs [meas::to_numbers $freqs "phase_margin: frequency"]
+    set pi [expr {acos(-1.0)}]
+    set decibels {}
+    set phases {}
+    set index 0
+    foreach f $freqs gain $gains {
+        if {$f <= 0 || ($index > 0 && $f <= [lindex $freqs $index-1])} {
+            error "phase_margin: frequencies are not positive and ascending at item $index"
+        }
+        if {[llength $gain] != 2} {
+            error "phase_margin: gain $index is not a pair {re im}"
+        }
+        lassign [meas::to_numbers $gain "phase_margin: gain $index"] re im
+        set size [expr {hypot($re, $im)}]
+        if {$size == 0} {
+            error "phase_margin: gain $index is zero"
+        }
+        lappend decibels [expr {20.0 * log10($size)}]
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$index > 0} {
+            set previous [lindex $phases end]
+            set phase [expr {$phase + 360.0 * round(($previous - $phase) / 360.0)}]
+        }
+        lappend phases $phase
+        incr index
+    }
+
+    # Crossings of 0 dB
+    set crossings {}
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        set m0 [lindex $decibels $index-1]
+        set m1 [lindex $decibels $index]
+        if {($m0 >= 0) == ($m1 >= 0)} {
+            continue
+        }
+        set share [expr {$m0 / ($m0 - $m1)}]
+        set f0 [lindex $freqs $index-1]
+        set f1 [lindex $freqs $index]
+        set frequency [expr {$f0 * pow($f1 / $f0, $share)}]
+        set phase [expr {[lindex $phases $index-1] + $share * ([lindex $phases $index] - [lindex $phases $index-1])}]
+        lappend crossings [list $frequency [expr {180.0 + $phase}]]
+    }
+
+    set low_gain [lindex $decibels 0]
+    set result [dict create crossings $crossings dc_gain_db $low_gain margin_deg 0.0]
+    if {cos([lindex $phases 0] * $pi / 180.0) <= 0} {
+        return [dict merge $result [dict create status positive_feedback]]
+    }
+    if {[llength $crossings] == 0} {
+        set status [expr {$low_gain < 0 ? "no_gain" : "above_sweep"}]
+        return [dict merge $result [dict create status $status]]
+    }
+    set worst [lindex [lsort -real -index 1 $crossings] 0 1]
+    set status [expr {[llength $crossings] == 1 ? "ok" : "multiple"}]
+    if {[lindex $decibels end] >= 0} {
+        set status above_sweep
+        set worst 0.0
+    }
+    return [dict merge $result [dict create status $status margin_deg $worst]]
+}

@@ -1,0 +1,187 @@
+source [file join [file dirname [info script]] lib macro.tcl]
+
+# Test port sequence: reset is released at 2 us, test_en rises at 3 us,
+# seven test_clk pulses at 5 MHz shift the forced code in from 7.2 us (MSB
+# first, test_in changes on the falling edge), force_en rises at 9 us and
+# both fall at 14 us, after the 4 us quiet time. Windows are counted from
+# that release.
+set release 14e-6
+set window 32e-6
+set most_windows 4
+
+proc port_sequence {code vddd} {
+    set clock "0 0"
+    set data "0 0"
+    set previous 0
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        set start [expr {7.2e-6 + (6 - $bit) * 200e-9}]
+        set value [expr {(($code >> $bit) & 1) * $vddd}]
+        append data " $start $previous [expr {$start + 2e-9}] $value"
+        append clock " [expr {$start + 100e-9}] 0 [expr {$start + 102e-9}] $vddd"
+        append clock " [expr {$start + 200e-9}] $vddd [expr {$start + 202e-9}] 0"
+        set previous $value
+    }
+    return [list $clock $data]
+}
+
+proc stimulus {code} {
+    set vddd [bench::get vddd]
+    lassign [port_sequence $code $vddd] clock data
+    set text "
+* CLOCKS AND TEST PORT, 2 ns edges through 1 kOhm
+vclk clk_src 0 pulse(0 $vddd 0.5u 2n 2n 498n 1u)
+rclk clk_src clk_ref 1k
+vrst rst_src 0 pwl(0 0 2u 0 2.002u $vddd)
+rrst rst_src rst_n 1k
+vtest test_src 0 pwl(0 0 3u 0 3.002u $vddd 14u $vddd 14.002u 0)
+rtest test_src test_en 1k
+vforce force_src 0 pwl(0 0 9u 0 9.002u $vddd 14u $vddd 14.002u 0)
+rforce force_src force_en 1k
+vtclk tclk_src 0 pwl($clock)
+rtclk tclk_src test_clk 1k
+vtin tin_src 0 pwl($data)
+rtin tin_src test_in 1k
+xlogic clk_ref rst_n osc test_en test_clk test_in force_en
++ code0 code1 code2 code3 code4 code5 code6 test_out osc_out lock vddd 0 tune_ctrl_cosim
+ctestout test_out 0 1p
+coscout osc_out 0 1p
+clock lock 0 1p
+
+* TONES
+* The gates are DC sources that a paused transient alters, so the wanted
+* tone and then the image tone follow lock in the same run. 50 mVpp
+* differential on each input.
+vwanted wanted 0 dc 0
+vimage image 0 dc 0
+bsip sip vcm v = 0.0125*(v(wanted) + v(image))*sin(4e6*pi*time)
+bsin sin vcm v = -0.0125*(v(wanted) + v(image))*sin(4e6*pi*time)
+bsqp sqp vcm v = 0.0125*(v(wanted)*sin(4e6*pi*time - pi/2) + v(image)*sin(4e6*pi*time + pi/2))
+bsqn sqn vcm v = -0.0125*(v(wanted)*sin(4e6*pi*time - pi/2) + v(image)*sin(4e6*pi*time + pi/2))
+[bench::source_pins]"
+    return $text
+}
+
+proc read_state {session time} {
+    set half [expr {[bench::get vddd] / 2.0}]
+    set commands [list "stop when time = [format %.6g $time]" resume]
+    foreach pin {code0 code1 code2 code3 code4 code5 code6 lock} {
+        lappend commands "meas tran at_$pin find v($pin) at=[format %.6g [expr {$time - 10e-9}]]"
+    }
+    set text [meas::spice_cmd $session [join $commands \n]]
+    set code 0
+    for {set bit 0} {$bit < 7} {incr bit} {
+        if {[meas::printed_value $text at_code$bit] > $half} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    set lock [expr {[meas::printed_value $text at_lock] > $half}]
+    return [list $code $lock]
+}
+
+bench::setup
+set dir [bench::get dir]
+
+# FORCED CODE
+set codes [bench::locked_codes "loop: trim search"]
+set forced [expr {max(0, [tcl::mathfunc::min {*}$codes] - 1)}]
+bench::note "forcing code $forced, one below the locked codes $codes"
+
+# WHOLE MACRO WITH THE LOGIC
+# One paused transient: the port sequence, the windows until lock, then one
+# window with the tones. It runs again from the start with another numerical
+# setting when ngspice stops on 'timestep too small'.
+proc run_loop {deck forced} {
+    global release window most_windows
+    set dir [bench::get dir]
+    set session [meas::spice_open $dir $deck loop]
+    meas::spice_cmd $session "save v(out_ip) v(out_in) v(osc) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)\nstop when time = 13.9u\ntran 2n 400u 0 10n uic"
+
+    # The forced code must be in place, and lock low, when the port lets go
+    lassign [read_state $session $release] applied lock_at_release
+    bench::note "at release: code $applied, lock $lock_at_release"
+    if {$applied != $forced} {
+        error "loop: the test port applied code $applied, not the forced $forced"
+    }
+
+    # Windows until lock
+    set windows {}
+    set time $release
+    while {[llength $windows] < $most_windows} {
+        set time [expr {$time + $window}]
+        set state [read_state $session $time]
+        lappend windows $state
+        bench::note "window [llength $windows]: code [lindex $state 0], lock [lindex $state 1]"
+        if {[lindex $state 1]} {
+            break
+        }
+    }
+
+    # The window after lock carries the wanted tone for 16 us, then the image
+    set tones {}
+    foreach name {wanted image} {
+        meas::spice_cmd $session "alter vwanted dc = [expr {$name eq "wanted"}]\nalter vimage dc = [expr {$name eq "image"}]"
+        lappend tones $name $time
+        set time [expr {$time + $window / 2}]
+        meas::spice_cmd $session "stop when time = [format %.6g $time]\nresume"
+    }
+    lappend windows [read_state $session [expr {$time + 1e-9}]]
+
+    set table [file join $dir loop.txt]
+    meas::spice_cmd $session [join [list \
+        "linearize v(out_ip) v(out_in)" \
+        "let out_i = v(out_ip) - v(out_in)" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata $table out_i"] \n]
+    meas::spice_close $session
+    return [dict create lock_at_release $lock_at_release windows $windows tones $tones table $table]
+}
+
+set deck [bench::head "loop: macro with tune_ctrl in d_cosim"]
+append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
+append deck [bench::supplies] [bench::macro] [stimulus $forced] [bench::limiter]
+
+# reltol 1e-3 with trapezoidal steps runs this bench, the longest, in two
+# thirds of the time of the default, and moves the codes, the lock and the
+# tone amplitudes far less than their limits.
+set result ""
+foreach setting {{.option reltol=1e-3 method=trap} {} {.option reltol=1e-3}} {
+    try {
+        set result [run_loop "$deck$setting\n" $forced]
+        break
+    } trap {} {message} {
+        if {![string match -nocase "*timestep too small*" $message]} {
+            error $message
+        }
+        bench::note "loop stopped by ngspice; running it again with '$setting' changed"
+    }
+}
+if {$result eq ""} {
+    error "loop: the run failed with every numerical setting"
+}
+set lock_at_release [dict get $result lock_at_release]
+set windows [dict get $result windows]
+set tones [dict get $result tones]
+set table [dict get $result table]
+
+# FIGURES
+# Each tone is read over the last 10 us of its 16 us, 20 whole periods.
+set data [meas::read_table $table]
+set amplitude [dict create]
+foreach {name start} $tones {
+    set times {}
+    set values {}
+    foreach t [dict get $data time] v [dict get $data out_i] {
+        if {$t >= $start + 6e-6 && $t <= $start + 16e-6} {
+            lappend times $t
+            lappend values $v
+        }
+    }
+    dict set amplitude $name [meas::tone $times $values 2e6]
+}
+set trace [meas::lock_trace $windows]
+bench::figure forced_code $forced %d
+bench::figure lock_at_release $lock_at_release %d
+bench::figure lock_windows [dict get $trace lock_windows] %d
+bench::figure hold_codes [dict get $trace hold_codes] %d
+bench::figure pass_gain_db [expr {20 * log10([dict get $amplitude wanted] / 0.025)}]
+bench::figure tone_rejection_db [expr {20 * log10([dict get $amplitude wanted] / [dict get $amplitude image])}]

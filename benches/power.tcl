@@ -1,0 +1,78 @@
+source [file join [file dirname [info script]] lib macro.tcl]
+
+# Two runs of one window each: the analog macro with tune_ctrl in d_cosim
+# draws vdd, and the mapped netlist of tune_ctrl alone, clocked by 4 MHz and
+# 1 MHz sources with real edges, draws vddd. The reset code 64 is the preset
+# code of the logic run, where 4 MHz counts 128 and the code holds.
+
+bench::setup
+set dir [bench::get dir]
+set vdd [bench::get vdd]
+set vddd [bench::get vddd]
+
+# ANALOG MACRO
+# Reset ends at 2 us. The window is the ninth and tenth microsecond on, once
+# the bias, vcm and the oscillator have settled.
+set deck [bench::head "power: analog macro with tune_ctrl in d_cosim"]
+append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
+append deck [bench::supplies] [bench::macro] [bench::limiter] "
+vclk clk_src 0 pulse(0 $vddd 0.5u 2n 2n 498n 1u)
+rclk clk_src clk_ref 1k
+vrst rst_src 0 pwl(0 0 2u 0 2.002u $vddd)
+rrst rst_src rst_n 1k
+xlogic clk_ref rst_n osc 0 0 0 0
++ code0 code1 code2 code3 code4 code5 code6 test_out osc_out lock vddd 0 tune_ctrl_cosim
+rsip vcm in_ip 2k noisy=0
+rsin vcm in_in 2k noisy=0
+rsqp vcm in_qp 2k noisy=0
+rsqn vcm in_qn 2k noisy=0
+.control
+save i(vsupply) v(osc)
+tran 2n 42u 0 10n uic
+meas tran analog_current avg i(vsupply) from=10u to=42u
+.endc
+.end
+"
+set text [meas::spice_batch $dir $deck analog]
+set analog_ua [expr {-1e6 * [meas::printed_value $text analog_current]}]
+
+# MAPPED LOGIC
+set deck "* power: mapped tune_ctrl on the logic supply
+.include [bench::get header]
+.include [file join $bench::root build logic tune_ctrl_mapped.sp]
+vlogic vddd 0 $vddd
+vclk clk_src 0 pulse(0 $vddd 0 2n 2n 498n 1u)
+rclk clk_src clk_ref 1k
+vosc osc_src 0 pulse(0 $vddd 37n 2n 2n 123n 250n)
+rosc osc_src osc 1k
+vrst rst_n 0 pwl(0 0 1.5u 0 1.502u $vddd)
+xlogic clk_ref rst_n osc 0 0 0 0
++ code0 code1 code2 code3 code4 code5 code6 test_out osc_out lock vddd 0 tune_ctrl_mapped
+ccode0 code0 0 10f
+ccode1 code1 0 10f
+ccode2 code2 0 10f
+ccode3 code3 0 10f
+ccode4 code4 0 10f
+ccode5 code5 0 10f
+ccode6 code6 0 10f
+clock lock 0 10f
+.control
+save i(vlogic) v(code6) v(lock)
+tran 1n 36u 0 5n
+meas tran logic_current avg i(vlogic) from=3u to=35u
+meas tran logic_code6 find v(code6) at=35u
+.endc
+.end
+"
+if {![file isfile [file join $bench::root build logic tune_ctrl_mapped.sp]]} {
+    error "power: build/logic/tune_ctrl_mapped.sp is missing; run make first"
+}
+set text [meas::spice_batch $dir $deck logic]
+set logic_ua [expr {-1e6 * [meas::printed_value $text logic_current]}]
+if {[meas::printed_value $text logic_code6] < $vddd / 2} {
+    error "power: the mapped logic left the reset code 64 during the window"
+}
+
+bench::figure analog_ua $analog_ua
+bench::figure logic_ua $logic_ua
+bench::figure power_uw [expr {$vdd * $analog_ua + $vddd * $logic_ua}]

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed twice before design work. The first review found
+DR-1 to DR-11 and the plan was fixed before any circuit was drawn. A second
+reading of the plan and the specification found R2-1 to R2-3, which were
+checked against the first-cut transistor design. Each case below names the
+test or run that covers it today; a case whose part is not built yet says so
+and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 30 32 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - DR-1
+     - serious
+     - The oscillator OTA driven with 80 mV loses 5 to 10% of its gm to
+       large-signal compression, by a different amount at each corner, and
+       the loop tunes the filter high by as much.
+     - The drive Vd is 40 mV and the thresholds Vh come from the same
+       ladder, so only resistor ratios set Vd/Vh. The oscillator OTA is the
+       input OTA's unit, degenerated like it.
+     - ``tuned`` bench, row centre_tuned at every corner
+   * - DR-2
+     - serious
+     - Lock set only at the first reversal took about 14 windows from one
+       code off, and a count of exactly 128 never reverses.
+     - tune_ctrl sets lock at the first count in 127 to 129 or at a
+       reversal, steps after lock only outside 127 to 129, and clears lock
+       after two steps in one direction.
+     - ``loop`` bench (lock_windows, lock_hold); Icarus testbench
+       ``tests/logic/tune_ctrl_tb.sv``
+   * - DR-3
+     - serious
+     - Input-referred noise divided by the quadrature gain G was a factor
+       of root two low, since each real input reaches the I output with G/2.
+     - Noise is root two times the I-output density over G
+       (``meas::input_noise_nv``).
+     - ``tests/meas/noise.test``: a noiseless filter with 100 nV/rtHz on
+       each input prints 100
+   * - DR-4
+     - serious
+     - The gm column and the capacitor were sized under two readings of gm,
+       which moved noise or power past their limits.
+     - gm is the short-circuit current into the floating capacitor. One
+       unit finger gives about 3 uS at the locked tail current, and every
+       OTA is a finger count of it.
+     - rows noise and power
+   * - DR-5
+     - serious
+     - A linear 7-bit DAC cannot span the 3.8:1 current needed with steps
+       under 1% of the centre.
+     - Binary 5-bit array on a base, whose diode the two MSBs scale by
+       finger count (82, 58, 41 and 29 fingers on a base of 78 units,
+       predistorted for the tails' own compression).
+     - ``dac`` bench, rows dac_step and dac_range
+   * - DR-6
+     - serious
+     - Node-1 residues moved node 1 by 50 to 200 mV, and the oscillator
+       integrator had no common-mode path.
+     - vcm is 0.583 vdd (0.70 V at 1.2 V), node 1 has 100 kOhm rppd loads
+       to vcm, the OTA pairs are cascoded so their replica tracks the load
+       current, and the oscillator integrator has its own detector.
+     - ``cmfb`` bench prints node1_offset_mv, held by the project row
+       node1_common_mode; ``startup`` bench
+   * - DR-7
+     - serious
+     - The readback read the shift register and could return a code that
+       was never applied.
+     - A capture register in the clk_ref domain, reloaded after each force,
+       and 4 us quiet times around test_en and force_en.
+     - Icarus testbench reads back forced codes and code[6:0]; the
+       specification's logic bench is not built yet
+   * - DR-8
+     - serious
+     - The mapped logic simulated with the analog macro took 18 minutes or
+       more.
+     - One command bench: vdd from the macro with tune_ctrl in d_cosim over
+       one window, vddd from the mapped netlist alone.
+     - ``power`` bench
+   * - DR-9
+     - moderate
+     - Unit OTA copies would give about 150 OTAs and minutes a corner.
+     - Every OTA is one cell scaled by fingers, 13 devices.
+     - CI time in the README
+   * - DR-10
+     - moderate
+     - Only reset cleared lock, so a forced code kept a stale lock.
+     - test_en and force_en clear lock and the stored direction.
+     - ``loop`` bench prints lock_at_release; Icarus testbench
+   * - DR-11
+     - moderate
+     - Both planted circuit faults crashed the searches instead of failing
+       a row.
+     - Searches clamp at 0 and 127, band edges are found around the peak of
+       a -6 to +6 MHz sweep, and a missing edge prints 100%.
+     - ``tests/meas`` (clamps, missing edge); the planted cross-coupling
+       fault fails image_rejection
+   * - R2-1
+     - serious
+     - An oscillator OTA offset Vos slows the oscillator by
+       1/(1-(Vos/Vd)^2); with Vd near 30 mV about 2.5 mV of offset takes
+       the centre out of 4%, and no row looked at centre with mismatch.
+     - The oscillator OTA has 24 unit fingers (twice the input OTA, on half
+       the filter capacitor), which halves its offset power, and Vd is
+       40 mV. The project row centre_tuned_mismatch holds the centre to 4%
+       in the 20 mismatch samples that ``tuned`` already runs.
+     - ``tuned`` bench with 20 fixed seeds
+   * - R2-2
+     - serious
+     - The rows bound to the extracted core could all pass on the
+       schematic, since ``tuned`` never said which core netlist it
+       simulates.
+     - Not built yet: the drawn core. When it lands, ``tuned`` must
+       simulate the biquad netlist extracted with parasitics at every
+       corner and sample and fail when it is missing, under a configuration
+       of kind analog that produces it.
+     - ``signoff/pending`` (drawn_core)
+   * - R2-3
+     - moderate
+     - With gm2, gm3 and gmQ at two thirds of plan the passband shrinks to
+       1.65 to 2.35 MHz while centre, image rejection, noise, gain and lock
+       all pass.
+     - ``tuned`` prints the bandwidth between the -3 dB edges it already
+       finds. The project row bandwidth holds it to 1.06 MHz within 10% at
+       every corner.
+     - ``tuned`` bench, project row bandwidth

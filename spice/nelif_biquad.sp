@@ -1,0 +1,51 @@
+.subckt nelif_biquad in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm vcas vbn vdd vss
+* Node 1 of each branch is n1i/n1q, node 2 is the output. Cross-coupling
+* into I is negative and into Q positive, which puts the passband at +2 MHz.
+
+* I BRANCH
+xgm1i n1ip n1in in_ip in_in vbn vbp1i vcas vdd vss nelif_ota n=12
+xgmqi n1ip n1in n1in n1ip vbn vbpqi vcas vdd vss nelif_ota n=5
+xgm2i n1ip n1in out_in out_ip vbn vbp2i vcas vdd vss nelif_ota n=5
+xgm3i out_ip out_in n1ip n1in vbn vbp3i vcas vdd vss nelif_ota n=5
+xgx1i n1ip n1in n1qn n1qp vbn vbpx1i vcas vdd vss nelif_ota n=19
+xgx2i out_ip out_in out_qn out_qp vbn vbpx2i vcas vdd vss nelif_ota n=19
+
+* Q BRANCH
+xgm1q n1qp n1qn in_qp in_qn vbn vbp1q vcas vdd vss nelif_ota n=12
+xgmqq n1qp n1qn n1qn n1qp vbn vbpqq vcas vdd vss nelif_ota n=5
+xgm2q n1qp n1qn out_qn out_qp vbn vbp2q vcas vdd vss nelif_ota n=5
+xgm3q out_qp out_qn n1qp n1qn vbn vbp3q vcas vdd vss nelif_ota n=5
+xgx1q n1qp n1qn n1ip n1in vbn vbpx1q vcas vdd vss nelif_ota n=19
+xgx2q out_qp out_qn out_ip out_in vbn vbpx2q vcas vdd vss nelif_ota n=19
+
+* COMMON MODE
+xcmli n1ip n1in vcm vss nelif_cmload
+xcmlq n1qp n1qn vcm vss nelif_cmload
+xcmdi out_ip out_in vcm vbn vcas vdd vss nelif_cmd
+xcmdq out_qp out_qn vcm vbn vcas vdd vss nelif_cmd
+
+* INTEGRATING CAPACITORS
+* 4.32 pF floating, as two 2.16 pF MIMs with swapped plates so that each
+* node sees the same bottom-plate load. 20% above 3.6 pF with every gm,
+* for noise margin at the fast, hot corner.
+xc1ia n1ip n1in cap_cmim w=37.9u l=37.9u
+xc1ib n1in n1ip cap_cmim w=37.9u l=37.9u
+xc2ia out_ip out_in cap_cmim w=37.9u l=37.9u
+xc2ib out_in out_ip cap_cmim w=37.9u l=37.9u
+xc1qa n1qp n1qn cap_cmim w=37.9u l=37.9u
+xc1qb n1qn n1qp cap_cmim w=37.9u l=37.9u
+xc2qa out_qp out_qn cap_cmim w=37.9u l=37.9u
+xc2qb out_qn out_qp cap_cmim w=37.9u l=37.9u
+
+* WIRE LOADS
+* bottom plates and the routes between the OTAs of each node
+xw1ip n1ip vss cparasitic c=25f
+xw1in n1in vss cparasitic c=25f
+xw2ip out_ip vss cparasitic c=25f
+xw2in out_in vss cparasitic c=25f
+xw1qp n1qp vss cparasitic c=25f
+xw1qn n1qn vss cparasitic c=25f
+xw2qp out_qp vss cparasitic c=25f
+xw2qn out_qn vss cparasitic c=25f
+xwvbn vbn vss cparasitic c=100f
+.ends nelif_biquad

@@ -1,0 +1,47 @@
+.subckt nelif_ota outp outn inp inn vbn vbp vcas vdd vss n=4
+* n unit fingers, each about 2.9 uS at the typical lock (iu = 0.34 uA)
+
+* INPUT PAIR
+* L = 1.5 um keeps the pair in moderate inversion at iu, gm/Id near 17
+xin1 drain1 inp src1 vss sg13_lv_nmos w={n*1u} l=1.5u ng={n}
+xin2 drain2 inn src2 vss sg13_lv_nmos w={n*1u} l=1.5u ng={n}
+
+* CASCODES
+* The pair's own output resistance is under 1 MOhm here at any length,
+* so the cascodes carry the node resistance. vcas puts 0.13 V across the
+* pair at 1.08 V and -40 C.
+xcas1 outn vcas drain1 vss sg13_lv_nmos w={n*1u} l=0.5u ng={n}
+xcas2 outp vcas drain2 vss sg13_lv_nmos w={n*1u} l=0.5u ng={n}
+
+* DEGENERATION
+* 120 um of rppd per finger: gm*R near 0.2, the most that still leaves the
+* DAC span enough for the corner spread of gm/C
+xdeg src1 src2 vss rppd w=0.5u l=120u m={n}
+
+* SPLIT TAILS
+* long and wide enough to stay saturated at 0.2 V with iu = 0.9 uA
+xtail1 src1 vbn vss vss sg13_lv_nmos w={n*2u} l=3u ng={n}
+xtail2 src2 vbn vss vss sg13_lv_nmos w={n*2u} l=3u ng={n}
+
+* LOADS
+* strong inversion halves their noise against the pair's; vdsat 0.23 V
+* still fits the 0.39 V left at 1.08 V with the swing
+xload1 outn vbp vdd vdd sg13_lv_pmos w={n*1u} l=6u ng={n}
+xload2 outp vbp vdd vdd sg13_lv_pmos w={n*1u} l=6u ng={n}
+
+* CMFF REPLICA
+* One finger a side at the pair's density: its current follows the tail
+* code and the input common mode, and the diode hands it to the loads.
+xrep1 drainrep inp srcrep vss sg13_lv_nmos w=1u l=1.5u ng=1
+xrep2 drainrep inn srcrep vss sg13_lv_nmos w=1u l=1.5u ng=1
+xrepcas vbp vcas drainrep vss sg13_lv_nmos w=2u l=0.5u ng=2
+xreptail srcrep vbn vss vss sg13_lv_nmos w=4u l=3u ng=2
+xrepload vbp vbp vdd vdd sg13_lv_pmos w=2u l=6u ng=2
+
+* WIRE LOADS
+xwo1 outp vss cparasitic c={2f+n*0.5f}
+xwo2 outn vss cparasitic c={2f+n*0.5f}
+xws1 src1 vss cparasitic c={1f+n*0.3f}
+xws2 src2 vss cparasitic c={1f+n*0.3f}
+xwb vbp vss cparasitic c={3f+n*0.5f}
+.ends nelif_ota

@@ -1,0 +1,81 @@
+# Nelif
+
+Nelif is a self-tuned gm-C complex bandpass biquad for the 2 MHz low-IF
+channel filter of a Bluetooth receiver on IHP SG13G2. It sits between the
+I/Q mixers and the limiter, passes the channel at +2 MHz (Q lagging I by 90
+degrees) and rejects its image at -2 MHz. A relaxation oscillator built from
+the filter's own OTA and capacitor tracks gm/C at 4 MHz, and the tuning logic
+steps a 7-bit current DAC until the oscillator counts 128 in 32 cycles of a
+1 MHz reference. A test port reads and forces the code.
+
+```
+ in_i+- ---+------------- complex biquad -------------+--- out_i+-  (limiter)
+ in_q+- ---+ 12 OTAs, 2 CM detectors, 4 x 4.32 pF MIM  +--- out_q+-
+           +----------------------^---------------------+
+                                  | vbn (tail bias), vcas, vcm
+ iref -> bias mirror -> 7-bit DAC +-----> relaxation oscillator
+                           ^ code[6:0]     (24-finger OTA, 2.16 pF, comparator)
+                           |                        | osc, 4 MHz at lock
+ clk_ref, rst_n -> tune_ctrl (window counter, up/down code, test port) <-+
+ test_en, test_clk, test_in, force_en -> test_out, osc_out, lock
+```
+
+The circuits are hand-written SPICE, one block a file, in `spice/`. Every
+OTA is one cell (`nelif_ota`) scaled by fingers: a source-degenerated NMOS
+pair with split tails and cascodes, PMOS loads biased by a common-mode
+feedforward replica. Common-mode feedback is used only at node 2 of each
+branch (the outputs) and at the oscillator integrator; node 1 is held by
+100 kOhm loads to vcm. The logic is `rtl/tune_ctrl.sv`.
+
+## Results
+
+Schematic simulations in ngspice with the kit's models; nothing is drawn yet,
+so no figure comes from an extracted layout, and there is no real-number
+model yet. RESULTS_TABLE
+
+The limits are the specification's; rows not met, and parts not built, are
+listed with their reasons in `signoff/pending`, which CI prints.
+
+## Sign-off
+
+The project needs signoff, the sign-off tool of this workplace, which runs
+every bench at every corner and holds each figure to the locked limits in
+`signoff/nelif.limits.toml`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`.
+
+## Use
+
+Set-up, on a machine with the EDA tools, ngspice 45 and the kit under
+PDK_ROOT:
+
+    sudo apt-get install -y make tcl time
+    make
+
+`make` compiles tune_ctrl for d_cosim and maps it to kit cells. `make demo`
+runs the loop bench at the typical corner: the macro forced one code below
+lock through the test port, released, locked, then fed the wanted and the
+image tone. The test command, which CI runs through `.ci/run`, is
+
+    make check
+
+It runs the tests of the measurement procedures and of the logic, then
+`signoff run` on every configuration in `signoff/`. The last CI run took
+CI_TIME minutes on 8 cores.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file: leaf blocks and the biquad, oscillator and top levels |
+| rtl/ | tune_ctrl |
+| benches/ | signoff benches (Tcl command benches and plain decks), the d_cosim wrapper |
+| meas/ | measurement procedures and the ngspice runner (Tcl) |
+| scripts/ | synthesis of tune_ctrl to kit cells |
+| signoff/ | configuration, the locked limits, the pending list |
+| tests/ | tests of the procedures and the logic, planted faults, test inputs |
+| doc/ | design review, notes on each design failure |
+
+Simulations run with `cshunt=1e-15` (1 fF on every node) and gear
+integration; without it, ngspice stopped on 'timestep too small' inside
+comparator transitions (see `doc/notes/sim-timestep.md`).
