@@ -34,6 +34,32 @@ proc common_mode {text plus minus} {
     return [expr {$sum / 2.0}]
 }
 
+# A failed operating point falls back on a transient one from the ramped
+# supplies at zero, which leaves the macro near 0 V with no error line. A
+# point with vcm below a quarter of vdd is solved again with the plain
+# Newton start, and then in a new session from the operating point of the
+# neighbouring code. The AC analyses that follow keep the setting that
+# worked. The session in use may change, so it is passed by name.
+proc solve {session_name deck name code probes} {
+    upvar 1 $session_name session
+    set print "op\nprint [join [lmap net [concat vcm $probes] {string cat v( $net )}]]"
+    foreach setting {1 0} {
+        if {![catch {meas::spice_cmd $session "option noopiter=$setting\n$print"} text]
+            && [meas::printed_value $text v(vcm)] > [bench::get vdd] / 4.0} {
+            return $text
+        }
+    }
+    set neighbour [expr {$code > 0 ? $code - 1 : 1}]
+    bench::note "code $code: no operating point; solving it again from that of code $neighbour"
+    catch {meas::spice_close $session}
+    set session [bench::seeded_session [bench::get dir] $deck $name $code $neighbour]
+    set text [meas::spice_cmd $session $print]
+    if {[meas::printed_value $text v(vcm)] <= [bench::get vdd] / 4.0} {
+        error "cmfb: no operating point at code $code"
+    }
+    return $text
+}
+
 # Runs one loop at every code, each after its operating point. The margins
 # go to the global list, and the operating points come back by code.
 proc run_loop {label deck name driven load probes} {
@@ -42,8 +68,7 @@ proc run_loop {label deck name driven load probes} {
     set levels [dict create]
     foreach code $codes {
         meas::spice_cmd $session [bench::code_alters $code]
-        set text [meas::spice_cmd $session "op\nprint [join [lmap net [concat vcm $probes] {string cat v( $net )}]]"]
-        dict set levels $code $text
+        dict set levels $code [solve session $deck $name $code $probes]
 
         set loop [bench::measure_loop $session $driven $load $sweep $name]
         set result [bench::phase_margin [dict get $loop frequency] [dict get $loop gain]]
@@ -59,6 +84,7 @@ proc run_loop {label deck name driven load probes} {
             no_gain {bench::note "$label, code $code: |T| never reaches 1, so the loop does not hold its common mode; margin set to 0"}
             above_sweep {bench::note "$label, code $code: |T| is still above 1 at the end of the sweep; margin set to 0"}
             positive_feedback {bench::note "$label, code $code: T is negative at low frequency (positive feedback); margin set to 0"}
+            phase_lead {bench::note "$label, code $code: the phase of T rises by more than 90 degrees, so T has right-half-plane poles and the circuit around the loop is unstable by itself; margin set to 0"}
         }
         lappend margins $margin
     }
@@ -80,10 +106,7 @@ set cmd [bench::split_net $cmd feedback feedback_driven feedback_load \
     {{xref 0} {xdiode 0} {xdiode 1} {xwfb 0}} {{xtrim1 1} {xtrim2 1}}]
 set cmd_open [variant_text $cmd nelif_cmd_open $pins]
 
-# Every deck runs its operating points through gmin stepping: the plain
-# Newton start stops on a singular matrix at the vcm buffer's compensation
-# node at some codes.
-set surroundings "[bench::supplies][bench::code_drivers 0][quiet_source].option noopiter\n"
+set surroundings "[bench::supplies][bench::code_drivers 0][quiet_source]"
 
 # NODE 2 DETECTORS
 foreach branch {i q} {

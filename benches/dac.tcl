@@ -16,17 +16,57 @@ proc largest {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
+# A failed operating point falls back on a transient one from the ramped
+# supplies at zero, which leaves the macro near 0 V with no error line and
+# a gain near 1e-16, where the image response alone is about 0.1. gmin
+# stepping comes first because it is 15% faster than the plain Newton
+# start where both work. Returns nothing when neither finds the point.
+proc checked_sweep {session name} {
+    foreach setting {1 0} {
+        if {[catch {meas::spice_cmd $session "option noopiter=$setting"
+                set sweep [sweep_gain $session $name]}]} {
+            continue
+        }
+        if {[largest [lindex $sweep 1]] > 1e-3} {
+            meas::spice_cmd $session "option noopiter=1"
+            return $sweep
+        }
+    }
+    return {}
+}
+
+# Sweeps one code, and if that fails, again in a new session that starts
+# from the operating point of the neighbouring code, after the commands in
+# setup. The session in use may change, so it is passed by name.
+proc robust_sweep {session_name code name {setup ""}} {
+    upvar 1 $session_name session
+    global deck dir
+    set sweep [checked_sweep $session $name]
+    if {[llength $sweep] > 0} {
+        return $sweep
+    }
+    set neighbour [expr {$code > 0 ? $code - 1 : 1}]
+    bench::note "code $code: no operating point; solving it again from that of code $neighbour"
+    catch {meas::spice_close $session}
+    set session [bench::seeded_session $dir $deck dac $code $neighbour]
+    if {$setup ne ""} {
+        meas::spice_cmd $session $setup
+    }
+    if {[catch {sweep_gain $session $name} sweep] || [largest [lindex $sweep 1]] <= 1e-3} {
+        error "dac: no operating point at code $code"
+    }
+    meas::spice_cmd $session "option noopiter=1"
+    return $sweep
+}
+
 bench::setup
 set dir [bench::get dir]
 set started [clock milliseconds]
 
 # MACRO WITH ITS OSCILLATOR HELD
-# noopiter sends every operating point straight to gmin stepping. The
-# plain Newton start stops on a singular matrix at the vcm buffer's
-# compensation node at some codes, and the runner counts that as an error.
 set deck [bench::head "dac: centre frequency at every code" held]
 append deck [bench::supplies] [bench::code_drivers 0] [bench::macro] \
-    [bench::source_ac] [bench::limiter] ".option noopiter\n"
+    [bench::source_ac] [bench::limiter]
 set session [meas::spice_open $dir $deck dac]
 
 # CENTRE AT EVERY CODE
@@ -36,7 +76,7 @@ set centres {}
 set failures {}
 for {set code 0} {$code < 128} {incr code} {
     meas::spice_cmd $session [bench::code_alters $code]
-    lassign [sweep_gain $session wanted] frequencies gains
+    lassign [robust_sweep session $code wanted] frequencies gains
     set band [meas::passband $frequencies $gains]
     if {[dict get $band missing]} {
         lappend centres ""
@@ -46,8 +86,9 @@ for {set code 0} {$code < 128} {incr code} {
     }
 
     if {$code in {0 64 127}} {
-        meas::spice_cmd $session "alter vsqp acphase = 90\nalter vsqn acphase = 270"
-        lassign [sweep_gain $session image] frequencies image_gains
+        set image "alter vsqp acphase = 90\nalter vsqn acphase = 270"
+        meas::spice_cmd $session $image
+        set image_gains [lindex [robust_sweep session $code image $image] 1]
         meas::spice_cmd $session "alter vsqp acphase = -90\nalter vsqn acphase = 90"
         set wanted_peak [largest $gains]
         set image_peak [largest $image_gains]

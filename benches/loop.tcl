@@ -90,10 +90,20 @@ bench::note "forcing code $forced, one below the locked codes $codes"
 # One paused transient: the port sequence, the windows until lock, then one
 # window with the tones. It runs again from the start with another numerical
 # setting when ngspice stops on 'timestep too small'.
-proc run_loop {deck forced} {
+proc run_loop {deck forced name} {
     global release window most_windows
     set dir [bench::get dir]
-    set session [meas::spice_open $dir $deck loop]
+    set session [meas::spice_open $dir $deck $name]
+    try {
+        return [loop_session $session $forced]
+    } finally {
+        catch {meas::spice_close $session}
+    }
+}
+
+proc loop_session {session forced} {
+    global release window most_windows
+    set dir [bench::get dir]
     meas::spice_cmd $session "save v(out_ip) v(out_in) v(osc) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)\nstop when time = 13.9u\ntran 2n 400u 0 10n uic"
 
     # The forced code must be in place, and lock low, when the port lets go
@@ -103,9 +113,11 @@ proc run_loop {deck forced} {
         error "loop: the test port applied code $applied, not the forced $forced"
     }
 
-    # Windows until lock
+    # Windows until lock. The logic restarts its window two clk_ref edges
+    # after the release and steps at the window's last edge, so each state
+    # is read 4 us into the next window.
     set windows {}
-    set time $release
+    set time [expr {$release + 4e-6}]
     while {[llength $windows] < $most_windows} {
         set time [expr {$time + $window}]
         set state [read_state $session $time]
@@ -116,7 +128,8 @@ proc run_loop {deck forced} {
         }
     }
 
-    # The window after lock carries the wanted tone for 16 us, then the image
+    # The window after lock carries the wanted tone for 16 us, then the image,
+    # and its end shows whether the code held
     set tones {}
     foreach name {wanted image} {
         meas::spice_cmd $session "alter vwanted dc = [expr {$name eq "wanted"}]\nalter vimage dc = [expr {$name eq "image"}]"
@@ -132,7 +145,6 @@ proc run_loop {deck forced} {
         "let out_i = v(out_ip) - v(out_in)" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata $table out_i"] \n]
-    meas::spice_close $session
     return [dict create lock_at_release $lock_at_release windows $windows tones $tones table $table]
 }
 
@@ -144,15 +156,16 @@ append deck [bench::supplies] [bench::macro] [stimulus $forced] [bench::limiter]
 # thirds of the time of the default, and moves the codes, the lock and the
 # tone amplitudes far less than their limits.
 set result ""
+set attempt 0
 foreach setting {{.option reltol=1e-3 method=trap} {} {.option reltol=1e-3}} {
     try {
-        set result [run_loop "$deck$setting\n" $forced]
+        set result [run_loop "$deck$setting\n" $forced loop[incr attempt]]
         break
     } trap {} {message} {
         if {![string match -nocase "*timestep too small*" $message]} {
             error $message
         }
-        bench::note "loop stopped by ngspice; running it again with '$setting' changed"
+        bench::note "loop stopped by ngspice at a time step; running it again with another numerical setting"
     }
 }
 if {$result eq ""} {

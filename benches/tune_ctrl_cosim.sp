@@ -23,8 +23,25 @@ xosc_buf osc_kit osc vddd vssd sg13g2_buf_1
 
 * INPUT BRIDGES
 ainputs [clk_ref rst_n osc_kit test_en test_clk test_in force_en]
-+ [d_clk_ref d_rst_n d_osc d_test_en d_test_clk d_test_in d_force_en] tune_ctrl_adc
++ [d_clk_ref_raw d_rst_n_raw d_osc_raw d_test_en_raw d_test_clk_raw d_test_in_raw d_force_en_raw]
++ tune_ctrl_adc
 .model tune_ctrl_adc adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
+
+* INITIAL EVENTS
+* d_cosim hands Icarus an input only when it changes, so a pin held from
+* time 0 (rst_n low, a test pin tied off) stays X in the logic, and reset
+* never reaches the flops. Every input is inverted for the first 10 ns,
+* which gives each one an event that carries its real level.
+vinitial initial 0 pwl(0 {vddd} 10n {vddd} 10.01n 0)
+ainitial [initial] [d_initial] tune_ctrl_adc
+axor_clk_ref [d_clk_ref_raw d_initial] d_clk_ref tune_ctrl_xor
+axor_rst_n [d_rst_n_raw d_initial] d_rst_n tune_ctrl_xor
+axor_osc [d_osc_raw d_initial] d_osc tune_ctrl_xor
+axor_test_en [d_test_en_raw d_initial] d_test_en tune_ctrl_xor
+axor_test_clk [d_test_clk_raw d_initial] d_test_clk tune_ctrl_xor
+axor_test_in [d_test_in_raw d_initial] d_test_in tune_ctrl_xor
+axor_force_en [d_force_en_raw d_initial] d_force_en tune_ctrl_xor
+.model tune_ctrl_xor d_xor(rise_delay=1p fall_delay=1p)
 
 * LOGIC
 * Outputs follow the module's port order, with the code MSB first.

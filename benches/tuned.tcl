@@ -1,13 +1,42 @@
 source [file join [file dirname [info script]] lib macro.tcl]
 
+# One sweep of both outputs; sign -1 puts Q behind I (the wanted tone), +1
+# ahead of it (the image). The phases are altered in place, so the operating
+# point of the code stays the starting guess of the next analysis.
 proc sweep_plot {session sign} {
-    set text [meas::spice_cmd $session [join [list "alterparam sq=$sign" reset \
+    set table [file join [bench::get dir] sweep.txt]
+    meas::spice_cmd $session [join [list \
+        "alter vsqp acphase = [expr {90 * $sign}]" \
+        "alter vsqn acphase = [expr {180 + 90 * $sign}]" \
         "ac lin 240 25k 6e6" \
         "let gain_i = mag(v(out_ip,out_in))" \
         "let gain_q = mag(v(out_qp,out_qn))" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata [file join [bench::get dir] sweep.txt] gain_i gain_q"] \n]]
-    return [meas::read_table [file join [bench::get dir] sweep.txt]]
+        "wrdata $table gain_i gain_q"] \n]
+    return [meas::read_table $table]
+}
+
+# When ngspice cannot find the operating point it falls back on a transient
+# from supplies at zero and prints no error, which leaves the macro dead
+# (gains near 1e-16). Such a sweep is solved again in a new session from the
+# operating point of the neighbouring code, and fails the bench if it is
+# dead again.
+proc live_sweep {session_name code sign} {
+    upvar 1 $session_name session
+    global deck dir
+    if {![catch {sweep_plot $session $sign} table]
+            && [meas::worst [dict get $table gain_i] max] > 1e-3} {
+        return $table
+    }
+    set neighbour [expr {$code > 0 ? $code - 1 : 1}]
+    bench::note "code $code: no operating point; solving it again from that of code $neighbour"
+    catch {meas::spice_close $session}
+    set session [bench::seeded_session $dir $deck filter $code $neighbour]
+    set table [sweep_plot $session $sign]
+    if {[meas::worst [dict get $table gain_i] max] <= 1e-3} {
+        error "tuned: no operating point at code $code"
+    }
+    return $table
 }
 
 proc at_frequency {table column frequency} {
@@ -38,9 +67,9 @@ set rejections {}
 set noises {}
 set bandwidths {}
 foreach code $codes {
-    meas::spice_cmd $session [bench::alterparams $code]
-    set wanted [sweep_plot $session -1]
-    set image [sweep_plot $session 1]
+    meas::spice_cmd $session [bench::code_alters $code]
+    set wanted [live_sweep session $code -1]
+    set image [live_sweep session $code 1]
 
     set frequencies {}
     set magnitudes {}
@@ -61,7 +90,8 @@ foreach code $codes {
     lappend rejections [meas::rejection_db $wanted_i [at_frequency $image gain_i 2e6] \
         $wanted_q [at_frequency $image gain_q 2e6]]
 
-    set text [meas::spice_cmd $session [join [list "alterparam sq=-1" reset \
+    set text [meas::spice_cmd $session [join [list \
+        "alter vsqp acphase = -90" "alter vsqn acphase = 90" \
         "noise v(out_ip,out_in) vsip lin 1 2e6 2e6" \
         "print onoise_spectrum"] \n]]
     lappend noises [meas::input_noise_nv [meas::printed_value $text onoise_spectrum] $wanted_i]

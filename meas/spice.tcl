@@ -33,6 +33,14 @@ proc ::meas::spice_errors {text} {
         if {[regexp {^\s*Warning:} $line] && ![regexp {(?i)timestep too small} $line]} {
             continue
         }
+        # When ngspice rejects a time step after d_cosim has passed an event to
+        # Icarus, the repeated step reaches Icarus picoseconds in its past and
+        # the shim says so. Reversals up to 1 ns are kept out of the errors.
+        if {[regexp {time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI} $line -> from to]
+                && [string is double -strict $from] && [string is double -strict $to]
+                && $from - $to >= 0 && $from - $to < 1e-9} {
+            continue
+        }
         foreach pattern $error_patterns {
             if {[regexp -- $pattern $line]} {
                 lappend found [string trim $line]
@@ -101,8 +109,10 @@ proc ::meas::spice_init {dir} {
     if {![file isdirectory $models]} {
         error "spice_init: no model folder $models"
     }
-    set lines {{set num_threads=1} {set ng_nomodcheck}}
-    foreach model {psp103 r3_cmc mosvar} {
+    # norefvalue keeps ngspice from printing a line for every time step in
+    # a session, which slowed long transients to a third
+    set lines {{set num_threads=1} {set ng_nomodcheck} {set norefvalue}}
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
         set osdi [file join $kit osdi $model.osdi]
         if {![file isfile $osdi]} {
             error "spice_init: missing OSDI file $osdi"
@@ -260,7 +270,10 @@ proc ::meas::spice_line {session line_name} {
     }
 }
 
-proc ::meas::spice_cmd {session commands} {
+# may_fail names measures whose failure the caller expects and reads from the
+# returned text (a measure that finds no crossing); their error lines, and
+# only theirs, are not errors.
+proc ::meas::spice_cmd {session commands {may_fail {}}} {
     variable sessions
     if {![dict exists $sessions $session]} {
         error "spice_cmd: no ngspice session \"$session\""
@@ -320,7 +333,18 @@ proc ::meas::spice_cmd {session commands} {
     }
 
     set text [join $output \n]
-    set errors [spice_errors $text]
+    set errors {}
+    foreach line [spice_errors $text] {
+        set expected 0
+        foreach measure $may_fail {
+            if {[regexp "\\m[string tolower $measure]\\M" [string tolower $line]]} {
+                set expected 1
+            }
+        }
+        if {!$expected} {
+            lappend errors $line
+        }
+    }
     if {[llength $errors] > 0} {
         error "spice_cmd: ngspice session $session ($name) reported an error for \"[join $sent {; }]\":\n  [error_summary $errors]"
     }

@@ -25,17 +25,28 @@ xcmdi out_ip out_in vcm vbn vcas vdd vss nelif_cmd
 xcmdq out_qp out_qn vcm vbn vcas vdd vss nelif_cmd
 
 * INTEGRATING CAPACITORS
-* 4.32 pF floating, as two 2.16 pF MIMs with swapped plates so that each
-* node sees the same bottom-plate load. 20% above 3.6 pF with every gm,
-* for noise margin at the fast, hot corner.
-xc1ia n1ip n1in cap_cmim w=37.9u l=37.9u
-xc1ib n1in n1ip cap_cmim w=37.9u l=37.9u
-xc2ia out_ip out_in cap_cmim w=37.9u l=37.9u
-xc2ib out_in out_ip cap_cmim w=37.9u l=37.9u
-xc1qa n1qp n1qn cap_cmim w=37.9u l=37.9u
-xc1qb n1qn n1qp cap_cmim w=37.9u l=37.9u
-xc2qa out_qp out_qn cap_cmim w=37.9u l=37.9u
-xc2qb out_qn out_qp cap_cmim w=37.9u l=37.9u
+* Each node holds 4.32 pF of differential capacitance: 3.82 pF floating, as
+* two 1.91 pF MIMs with swapped plates so that each side sees the same
+* bottom-plate load, and 1 pF from each side to ground, half of which counts
+* differentially. The grounded part gives the node-2 detector loop its
+* dominant pole (below 45 degrees of margin without it) and is repeated at
+* node 1, so that both nodes keep the same gm/C.
+xc1ia n1ip n1in cap_cmim w=35.68u l=35.68u
+xc1ib n1in n1ip cap_cmim w=35.68u l=35.68u
+xc2ia out_ip out_in cap_cmim w=35.68u l=35.68u
+xc2ib out_in out_ip cap_cmim w=35.68u l=35.68u
+xc1qa n1qp n1qn cap_cmim w=35.68u l=35.68u
+xc1qb n1qn n1qp cap_cmim w=35.68u l=35.68u
+xc2qa out_qp out_qn cap_cmim w=35.68u l=35.68u
+xc2qb out_qn out_qp cap_cmim w=35.68u l=35.68u
+xg1ip n1ip vss cap_cmim w=25.8u l=25.8u
+xg1in n1in vss cap_cmim w=25.8u l=25.8u
+xg2ip out_ip vss cap_cmim w=25.8u l=25.8u
+xg2in out_in vss cap_cmim w=25.8u l=25.8u
+xg1qp n1qp vss cap_cmim w=25.8u l=25.8u
+xg1qn n1qn vss cap_cmim w=25.8u l=25.8u
+xg2qp out_qp vss cap_cmim w=25.8u l=25.8u
+xg2qn out_qn vss cap_cmim w=25.8u l=25.8u
 
 * WIRE LOADS
 * bottom plates and the routes between the OTAs of each node

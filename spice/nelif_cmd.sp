@@ -14,8 +14,8 @@ xtail tail vbn vss vss sg13_lv_nmos w=8u l=3u ng=4
 
 * TRIM AND BLEED
 * The trims carry 2 iu each at balance against equal bleeds, so the OTAs'
-* own loads stay at their replica current. Small trim gates keep the
-* feedback node fast. The bleeds are cascoded like the OTA pairs because
+* own loads stay at their replica current, and the detector acts on the
+* trims alone instead of on the OTAs' large load gates. The bleeds are cascoded like the OTA pairs because
 * an uncascoded NMOS here sinks 15% more at the output's 0.6 V than at
 * the tails' 0.3 V, which pulled the node 40 mV low.
 xdiode feedback feedback vdd vdd sg13_lv_pmos w=4u l=3u ng=2

@@ -24,13 +24,16 @@ xsdn2 driven qb drivelo vss sg13_lv_nmos w=2u l=0.13u
 xsdn2p driven q drivelo vdd sg13_lv_pmos w=6u l=0.13u
 
 * INTEGRATOR
-* Twice the input OTA on half the filter capacitor, so gm/C is twice the
-* input integrator's and Vd/Vh sits near 0.6. Vd is 40 mV: an OTA offset
+* Twice the input OTA on half of a filter node's capacitance, built the same
+* way (1.91 pF floating, 0.5 pF from each side to ground), so gm/C is twice
+* the input integrator's and Vd/Vh sits near 0.6. Vd is 40 mV: an OTA offset
 * Vos slows the ramp by 1/(1-(Vos/Vd)^2), and the 24 fingers keep 2 sigma of
 * offset near 2 mV, 0.3% of the period.
 xota intp intn drivep driven vbn vbposc vcas vdd vss nelif_ota n=24
-xcapa intp intn cap_cmim w=26.8u l=26.8u
-xcapb intn intp cap_cmim w=26.8u l=26.8u
+xcapa intp intn cap_cmim w=25.2u l=25.2u
+xcapb intn intp cap_cmim w=25.2u l=25.2u
+xcapgp intp vss cap_cmim w=18.2u l=18.2u
+xcapgn intn vss cap_cmim w=18.2u l=18.2u
 xcmd intp intn vcm vbn vcas vdd vss nelif_cmd
 
 * COMPARATOR

@@ -45,8 +45,10 @@ proc ::bench::figure {name value {format %.4g}} {
     flush stdout
 }
 
+# Notes never take the form 'name = number', which signoff reads as a figure
+# on either stream.
 proc ::bench::note {text} {
-    puts stderr $text
+    puts stderr [string map {" = " ": "} $text]
     flush stderr
 }
 
@@ -142,15 +144,6 @@ proc ::bench::code_params {code} {
     return [join $params " "]
 }
 
-# ngspice's alterparam takes one parameter a command
-proc ::bench::alterparams {code} {
-    set commands {}
-    foreach assignment [code_params $code] {
-        lappend commands "alterparam $assignment"
-    }
-    return [join $commands \n]
-}
-
 proc ::bench::macro {} {
     return "xmacro in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm iref code0 code1 code2 code3 code4 code5 code6 osc vdd 0 nelif_top\n"
 }
@@ -233,18 +226,30 @@ proc ::bench::count_at {code} {
 }
 
 # Runs 2 us more and counts whole periods between the first and last rise.
+# A stretch with fewer than six periods is still starting up (the bias
+# settles slowest at 1.08 V and -40 C), so up to three more stretches follow
+# and the last one counts.
 proc ::bench::count_window {session start code} {
     variable search
-    set stop [expr {$start + 2e-6}]
     set half [expr {[get vdd] / 2.0}]
-    set from [format %.6g $start]
-    set to [format %.6g $stop]
-    set text [meas::spice_cmd $session [join [list \
-        "stop when time = $to" resume \
-        "meas tran rise_first when v(osc)=$half rise=1 from=$from to=$to" \
-        "meas tran rise_second when v(osc)=$half rise=2 from=$from to=$to" \
-        "meas tran rise_last when v(osc)=$half rise=last from=$from to=$to"] \n]]
-    dict set search time $stop
+    for {set stretch 0} {$stretch < 4} {incr stretch} {
+        set stop [expr {$start + 2e-6}]
+        set from [format %.6g $start]
+        set to [format %.6g $stop]
+        set text [meas::spice_cmd $session [join [list \
+            "stop when time = $to" resume \
+            "meas tran rise_count when v(osc)=$half rise=6 from=$from to=$to" \
+            "meas tran rise_first when v(osc)=$half rise=1 from=$from to=$to" \
+            "meas tran rise_second when v(osc)=$half rise=2 from=$from to=$to" \
+            "meas tran rise_last when v(osc)=$half rise=last from=$from to=$to"] \n] \
+            {rise_count}]
+        dict set search time $stop
+        if {![string match "*rise_count*failed*" $text]} {
+            break
+        }
+        note "code $code: fewer than six periods from $from s, running on"
+        set start $stop
+    }
     set count [meas::window_count [meas::printed_value $text rise_first] \
         [meas::printed_value $text rise_second] [meas::printed_value $text rise_last]]
     note "code $code: count [format %.2f $count]"
@@ -269,8 +274,9 @@ proc ::bench::locked_codes {title} {
 proc ::bench::search {deck dir} {
     set counts [dict create]
     set settings {{} {.option reltol=5e-5} {.option cshunt=1e-14} {.option reltol=2e-4}}
+    set attempt 0
     foreach setting $settings {
-        set session [meas::spice_open $dir "$deck$setting\n" search]
+        set session [meas::spice_open $dir "$deck$setting\n" search[incr attempt]]
         try {
             if {[dict size $counts] == 0} {
                 dict set counts 64 [search_start $session 64]
@@ -287,7 +293,7 @@ proc ::bench::search {deck dir} {
                 error $message
             }
             variable search
-            note "search stopped by ngspice ($message); running it again with '$setting' changed"
+            note "search stopped by ngspice at a time step; running it again with another numerical setting"
             if {[info exists search] && [dict exists $search counts]} {
                 set counts [dict merge $counts [dict get $search counts]]
             }
@@ -649,6 +655,10 @@ proc ::bench::loop_gain {tv ti} {
 # The margin is the worst crossing. A loop that never crosses, whose gain
 # is still above 1 at the end of the sweep, or that is positive feedback
 # at low frequency, gets a margin of 0 and says why in its status.
+# A phase that rises more than 90 degrees above its low-frequency value, or
+# a margin above 180 degrees, means that T has poles in the right half
+# plane: the circuit around the loop is unstable by itself, and the margin
+# proves nothing, so it is 0 as well.
 proc ::bench::phase_margin {freqs gains} {
     if {[llength $freqs] != [llength $gains]} {
         error "phase_margin: [llength $freqs] frequencies but [llength $gains] gains"
@@ -708,6 +718,11 @@ proc ::bench::phase_margin {freqs gains} {
         set status [expr {$low_gain < 0 ? "no_gain" : "above_sweep"}]
         return [dict merge $result [dict create status $status]]
     }
+    set lead [expr {[tcl::mathfunc::max {*}$phases] - [lindex $phases 0]}]
+    set best [lindex [lsort -real -index 1 $crossings] end 1]
+    if {$lead > 90.0 || $best > 180.0} {
+        return [dict merge $result [dict create status phase_lead]]
+    }
     set worst [lindex [lsort -real -index 1 $crossings] 0 1]
     set status [expr {[llength $crossings] == 1 ? "ok" : "multiple"}]
     if {[lindex $decibels end] >= 0} {
@@ -715,4 +730,64 @@ proc ::bench::phase_margin {freqs gains} {
         set worst 0.0
     }
     return [dict merge $result [dict create status $status margin_deg $worst]]
+}
+
+# OPERATING POINTS FROM A NEIGHBOUR
+
+# A .nodeset line with every node voltage of a 'print all' after an
+# operating point. Branch currents and the internal nodes of devices
+# (names with '#') are left out.
+proc ::bench::nodeset_line {text} {
+    set voltages [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {[string first # $name] >= 0 || [string match -nocase i(* $name]} {
+            continue
+        }
+        set value [meas::to_number $value "nodeset_line: $name"]
+        regexp {^v\((.*)\)$} $name -> name
+        if {[dict exists $voltages $name] && [dict get $voltages $name] != $value} {
+            error "nodeset_line: $name is printed as [dict get $voltages $name] and $value"
+        }
+        dict set voltages $name $value
+    }
+    if {[dict size $voltages] == 0} {
+        error "nodeset_line: no node voltage in the operating point"
+    }
+    set assignments {}
+    dict for {name value} $voltages {
+        lappend assignments "v($name)=$value"
+    }
+    return ".nodeset [join $assignments { }]\n"
+}
+
+# Some codes have an operating point that neither the plain Newton start
+# nor gmin stepping finds, and after a failed attempt ngspice often fails
+# the next codes too. A new session then gets the operating point of a
+# neighbouring code as nodesets and solves the wanted code from there with
+# the plain Newton start, which is the stage that uses them. The deck must
+# hold vcm and the bit sources of code_drivers.
+proc ::bench::seeded_session {dir deck name code neighbour} {
+    set session [meas::spice_open $dir $deck ${name}_seed]
+    try {
+        meas::spice_cmd $session [code_alters $neighbour]
+        set text ""
+        foreach setting {1 0} {
+            if {![catch {meas::spice_cmd $session "option noopiter=$setting\nop\nprint v(vcm)\nprint all"} text]
+                && [meas::printed_value $text v(vcm)] > [get vdd] / 4.0} {
+                break
+            }
+            set text ""
+        }
+    } finally {
+        catch {meas::spice_close $session}
+    }
+    if {$text eq ""} {
+        error "seeded_session: no operating point at code $neighbour either"
+    }
+    set session [meas::spice_open $dir "$deck[nodeset_line $text]" $name]
+    meas::spice_cmd $session "[code_alters $code]\noption noopiter=0"
+    return $session
 }

@@ -168,6 +168,31 @@ test margin-3.3 {positive feedback at low frequency gets 0} -body {
     list [dict get $result status] [dict get $result margin_deg]
 } -result {positive_feedback 0.0}
 
+# 10 over a pole at 100 kHz and a pole pair at 1 MHz in the right half
+# plane, whose phase rises through the pair instead of falling
+proc unstable_loop {} {
+    set freqs {}
+    set gains {}
+    for {set point 0} {$point <= 320} {incr point} {
+        set f [expr {10.0 * pow(10.0, $point / 40.0)}]
+        set x [expr {$f / 1e6}]
+        set value [c_div {10.0 0.0} [list [expr {1.0 - $x * $x}] [expr {-0.4 * $x}]]]
+        lappend freqs $f
+        lappend gains [c_div $value [list 1.0 [expr {$f / 1e5}]]]
+    }
+    return [list $freqs $gains]
+}
+
+test margin-3.4 {right-half-plane poles in T give 0} -body {
+    set result [bench::phase_margin {*}[unstable_loop]]
+    list [dict get $result status] [dict get $result margin_deg] [expr {[llength [dict get $result crossings]] > 0}]
+} -result {phase_lead 0.0 1}
+
+test margin-3.5 {a margin above 180 degrees gives 0} -body {
+    set result [bench::phase_margin {*}[table_loop {{1e3 20 0} {1e4 10 20} {1e5 -10 40} {1e6 -20 40}}]]
+    list [dict get $result status] [dict get $result margin_deg]
+} -result {phase_lead 0.0}
+
 test margin-4.1 {descending frequencies are refused} -body {
     bench::phase_margin {1e3 1e2 1e4} {{1 0} {1 0} {1 0}}
 } -returnCodes error -match glob -result {*not positive and ascending at item 1}

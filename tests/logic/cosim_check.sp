@@ -75,10 +75,18 @@ set norefvalue
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(lock) v(test_out) v(osc_out) v(vddd)
 tran 1n 156u
+let simulated = time[length(time) - 1]
+set simulated_end = "$&simulated"
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(lock) v(test_out) v(osc_out) v(vddd)
 let threshold = 0.5 * v(vddd)[0]
 let failures = 0
+
+* A transient that stops early still leaves vectors to sample
+if $simulated_end lt 155.9u
+  echo "FAIL: the transient stopped at $simulated_end s"
+  let failures = failures + 1
+end
 
 * CODE AND LOCK
 * Windows end at 37 us and every 32 us after it. The force reaches the code
@@ -95,13 +103,15 @@ while index < length(check_time)
   let code_now = code_now + 64 * (v(code6)[sample] gt threshold)
   let lock_now = v(lock)[sample] gt threshold
   let time_us = check_time[index] * 1e6
+  let code_expected = check_code[index]
+  let lock_expected = check_lock[index]
   echo "at $&time_us us: code = $&code_now, lock = $&lock_now"
-  if code_now ne check_code[index]
-    echo "FAIL: code at $&time_us us, expected $&check_code[index]"
+  if code_now ne code_expected
+    echo "FAIL: code at $&time_us us, expected $&code_expected"
     let failures = failures + 1
   end
-  if lock_now ne check_lock[index]
-    echo "FAIL: lock at $&time_us us, expected $&check_lock[index]"
+  if lock_now ne lock_expected
+    echo "FAIL: lock at $&time_us us, expected $&lock_expected"
     let failures = failures + 1
   end
   let index = index + 1

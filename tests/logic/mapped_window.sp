@@ -8,9 +8,7 @@ Mapped tune_ctrl in kit cells over one window at tt
 .include build/logic/tune_ctrl_mapped.sp
 .param vddd=1.2
 .temp 27
-* KLU ran this netlist about 20% faster than the default solver, with the
-* same window current to 0.2%.
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 
 * SUPPLY
 vvddd vddd 0 {vddd}
@@ -45,6 +43,13 @@ save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(lock) v(test_out) v(osc_out) i(vvddd)
 tran 1n 36u
 let failures = 0
+
+* A transient that stops early still leaves vectors that measures accept
+let simulated = time[length(time) - 1]
+if simulated lt 35.9u
+  echo "FAIL: the transient stopped at $&simulated s"
+  let failures = failures + 1
+end
 
 meas tran window_current avg i(vvddd) from=3u to=35u
 if window_current ge 0

@@ -56,9 +56,9 @@ test init-1.1 {start-up file lines} -body {
     close $channel
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    expr {$lines eq [list {set num_threads=1} {set ng_nomodcheck} \
-        "osdi $osdi/psp103.osdi" "osdi $osdi/r3_cmc.osdi" "osdi $osdi/mosvar.osdi" \
-        "setcs sourcepath = ( \$sourcepath $models $project_root )"]}
+    expr {$lines eq [list {set num_threads=1} {set ng_nomodcheck} {set norefvalue} \
+        "osdi $osdi/psp103.osdi" "osdi $osdi/psp103_nqs.osdi" "osdi $osdi/r3_cmc.osdi" \
+        "osdi $osdi/mosvar.osdi" "setcs sourcepath = ( \$sourcepath $models $project_root )"]}
 } -result 1
 
 test init-1.2 {project root does not follow the working folder} -body {
@@ -176,6 +176,10 @@ test batch-3.4 {a warning that ngspice recovers from is no error, an Error line 
     meas::spice_errors "Warning: Dynamic gmin stepping failed\nNote: Transient op finished successfully\nError: The operating point could not be simulated successfully."
 } -result {{Error: The operating point could not be simulated successfully.}}
 
+test batch-3.5 {a time reversal of picoseconds in the Icarus shim is no error, one of a microsecond is} -body {
+    meas::spice_errors "Error: time reversal (5.681928e-06->5.681921802e-06) in Icarus Shim VPI!\nError: time reversal (6e-06->5e-06) in Icarus Shim VPI!"
+} -result {{Error: time reversal (6e-06->5e-06) in Icarus Shim VPI!}}
+
 test batch-3.2 {value printed twice} -body {
     meas::printed_value "v(out) = 1.0\nv(out) = 2.0" v(out)
 } -returnCodes error -result {printed_value: ngspice printed v(out) 2 times}
@@ -199,6 +203,31 @@ test session-1.1 {alterparam and reset inside one process} -body {
     }
     list $first $second
 } -result {0.5 0.25}
+
+test session-1.3 {a measure named as expected to fail does not raise, and its miss shows} -body {
+    set dir [run_dir session_may_fail]
+    meas::spice_init $dir
+    set session [meas::spice_open $dir $session_deck may_fail]
+    try {
+        meas::spice_cmd $session "op\ndc v1 0 1 0.5"
+        set text [meas::spice_cmd $session "meas dc far when v(out)=5" {far}]
+    } finally {
+        meas::spice_close $session
+    }
+    regexp {far.*failed} $text
+} -result 1
+
+test session-1.4 {a measure not named fails the command} -body {
+    set dir [run_dir session_may_fail_other]
+    meas::spice_init $dir
+    set session [meas::spice_open $dir $session_deck may_fail_other]
+    try {
+        meas::spice_cmd $session "op\ndc v1 0 1 0.5"
+        meas::spice_cmd $session "meas dc near when v(out)=5\nmeas dc far when v(out)=6" {far}
+    } finally {
+        meas::spice_close $session
+    }
+} -returnCodes error -match glob -result {*near*}
 
 test session-1.2 {drawn values are kept across alterparam and reset with a fixed seed} -body {
     set dir [run_dir session_draw]

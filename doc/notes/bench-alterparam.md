@@ -8,4 +8,4 @@ the code.
 
 ## Fix
 
-bench::alterparams sends one alterparam command per bit.
+The benches now change the code with alter on the bit sources (bench::code_alters), one command a bit, which also keeps the last operating point as the starting guess.

@@ -4,7 +4,7 @@ The oscillator integrator has its own detector loop, whose gain must be measured
 
 ## Failure
 
-On the bias blocks and the oscillator alone, the metastable point converged only now and then. Fresh sessions at codes 0, 64 and 127 with and without `noopiter` converged in 13 of 30 runs over the five corners, and in none at ss_cold. Nodesets from a converged neighbouring code, other pivoting, KLU, a larger gmin and more gmin or source steps did not make it reliable. When ngspice gives up it falls back on a transient operating point, which starts from the ramped supplies at zero and returns a circuit near 0 V. The comparator and the integrator close a loop of very high DC gain through the drive switches, so the balance point is ill conditioned.
+On the bias blocks and the oscillator alone, the metastable point converged only now and then. Fresh sessions at codes 0, 64 and 127 with and without `noopiter` converged without a failed stepping method in 9 of 30 runs over the five corners, and in none at ss_cold. Nodesets from a converged neighbouring code, other pivoting, KLU, a larger gmin and more gmin or source steps did not make it reliable. When ngspice gives up it falls back on a transient operating point, which starts from the ramped supplies at zero and returns a circuit near 0 V. The comparator and the integrator close a loop of very high DC gain through the drive switches, so the balance point is ill conditioned.
 
 The held form of the top in the bench library, with the comparator outputs tied to 0 and vdd, converges, but it applies a constant drive to the integrator. At tt and code 64 the integrator sits at 0.965 V and 0.408 V, which is no place to measure its common-mode loop.
 

@@ -1,0 +1,15 @@
+# Operating points that fall back to 0 V
+
+The dac and cmfb benches change the code between analyses, and every analysis solves a new operating point of the macro with its oscillator held.
+
+## Failure
+
+At ss_cold the dac bench found no -3 dB edge at codes 16, 42, 53, 75, 79, 93, 102 and 122, with the response peaking at the start of the sweep. The operating points of those codes had failed: gmin stepping and source stepping gave up, and ngspice fell back on its transient operating point. That run starts from the supplies at their time-zero value, which the ramp puts at 0 V, so it returned a macro near 0 V (vcm 1.3 uV). ngspice prints no error line for it, so the run went on and the response came out near 1e-16.
+
+That run set `noopiter`, which we had used to avoid the singular-matrix warnings at the vcm buffer's compensation node that the plain Newton start printed at some codes at tt. The session runner counted those warnings as errors at the time. It now treats them as warnings, and the plain start found the operating point at codes 16, 42, 53 and 75 at ss_cold, the four of the failing codes that we tried.
+
+## Fix
+
+Both benches check every operating point. The dac bench accepts a sweep whose gain reaches 1e-3 (the passband gain is near 2.2 and the image response near 0.1), and the cmfb bench accepts an operating point with vcm above a quarter of vdd. They start with `noopiter`, which took 1.19 s a code (operating point and sweep) at tt against 1.40 s with the plain start, and a code that fails is solved again with `option noopiter=0`.
+
+At ss_cold, codes 79 and 93 failed both ways, also in new sessions, and after such a failure ngspice often failed the next codes in the same session as well. For these the bench closes the session, solves the neighbouring code in a new one, and opens another with every node voltage of that point as a nodeset, which the plain Newton start then uses. Codes 79 and 93 converged this way from codes 78 and 92, and the session went on with the following codes. A code that fails even so stops the bench with an error.
