@@ -34,9 +34,7 @@ proc common_mode {text plus minus} {
     return [expr {$sum / 2.0}]
 }
 
-# A failed operating point falls back on a transient one from the ramped
-# supplies at zero, which leaves the macro near 0 V with no error line. A
-# point with vcm below a quarter of vdd is solved again with the plain
+# A point with vcm below a quarter of vdd is solved again with the plain
 # Newton start, and then in a new session from the operating point of the
 # neighbouring code. The AC analyses that follow keep the setting that
 # worked. The session in use may change, so it is passed by name.
@@ -64,7 +62,7 @@ proc solve {session_name deck name code probes} {
 # go to the global list, and the operating points come back by code.
 proc run_loop {label deck name driven load probes} {
     global codes sweep margins
-    set session [meas::spice_open [bench::get dir] $deck $name]
+    set session [bench::held_session [bench::get dir] $deck $name]
     set levels [dict create]
     foreach code $codes {
         meas::spice_cmd $session [bench::code_alters $code]
@@ -106,7 +104,7 @@ set cmd [bench::split_net $cmd feedback feedback_driven feedback_load \
     {{xref 0} {xdiode 0} {xdiode 1} {xwfb 0}} {{xtrim1 1} {xtrim2 1}}]
 set cmd_open [variant_text $cmd nelif_cmd_open $pins]
 
-set surroundings "[bench::supplies][bench::code_drivers 0][quiet_source]"
+set surroundings "[bench::supplies steady][bench::code_drivers 0][quiet_source]"
 
 # NODE 2 DETECTORS
 foreach branch {i q} {

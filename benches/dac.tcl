@@ -16,8 +16,7 @@ proc largest {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
-# A failed operating point falls back on a transient one from the ramped
-# supplies at zero, which leaves the macro near 0 V with no error line and
+# A failed operating point leaves the macro near 0 V with no error line and
 # a gain near 1e-16, where the image response alone is about 0.1. gmin
 # stepping comes first because it is 15% faster than the plain Newton
 # start where both work. Returns nothing when neither finds the point.
@@ -65,9 +64,9 @@ set started [clock milliseconds]
 
 # MACRO WITH ITS OSCILLATOR HELD
 set deck [bench::head "dac: centre frequency at every code" held]
-append deck [bench::supplies] [bench::code_drivers 0] [bench::macro] \
+append deck [bench::supplies steady] [bench::code_drivers 0] [bench::macro] \
     [bench::source_ac] [bench::limiter]
-set session [meas::spice_open $dir $deck dac]
+set session [bench::held_session $dir $deck dac]
 
 # CENTRE AT EVERY CODE
 # Only the wanted side is swept. At codes 0, 64 and 127 the image tone is

@@ -13,16 +13,39 @@ set code [lindex $codes 0]
 set deck [bench::head "hd3: 100 mVpp wanted tone at the locked code"]
 append deck [bench::supplies] [bench::code_drivers $code] [bench::macro] \
     [bench::source_tone 0.1 2e6 -1 4u] [bench::limiter]
-set session [meas::spice_open $dir $deck tone]
 set table [file join $dir tone.txt]
-meas::spice_cmd $session [join [list \
-    "save v(out_ip) v(out_in)" \
-    "tran 2n 12u 0 5n uic" \
-    "linearize v(out_ip) v(out_in)" \
-    "let out_i = v(out_ip) - v(out_in)" \
-    "set wr_singlescale" "set wr_vecnames" \
-    "wrdata $table out_i"] \n]
-meas::spice_close $session
+
+# ngspice can stop on 'timestep too small' inside a comparator transition
+# (seen at ss_cold and ff_hot), so the run starts again from zero with
+# another numerical setting
+set done 0
+set attempt 0
+foreach setting {{} {.option reltol=5e-5} {.option method=trap} {.option reltol=1e-3}} {
+    set session [meas::spice_open $dir "$deck$setting\n" tone[incr attempt]]
+    try {
+        meas::spice_cmd $session [join [list \
+            "save v(out_ip) v(out_in)" \
+            "tran 2n 12u 0 5n uic" \
+            "linearize v(out_ip) v(out_in)" \
+            "let out_i = v(out_ip) - v(out_in)" \
+            "set wr_singlescale" "set wr_vecnames" \
+            "wrdata $table out_i"] \n]
+        set done 1
+    } trap {} {message} {
+        if {![string match -nocase "*timestep too small*" $message]} {
+            error $message
+        }
+        bench::note "tone run stopped by ngspice at a time step; running it again with another numerical setting"
+    } finally {
+        catch {meas::spice_close $session}
+    }
+    if {$done} {
+        break
+    }
+}
+if {!$done} {
+    error "hd3: the tone run failed with every numerical setting"
+}
 
 set data [meas::read_table $table]
 set times {}

@@ -152,12 +152,12 @@ set deck [bench::head "loop: macro with tune_ctrl in d_cosim"]
 append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
 append deck [bench::supplies] [bench::macro] [stimulus $forced] [bench::limiter]
 
-# reltol 1e-3 with trapezoidal steps runs this bench, the longest, in two
-# thirds of the time of the default, and moves the codes, the lock and the
-# tone amplitudes far less than their limits.
+# At tt, reltol 1e-3 ran about a third faster than the default 1e-4 but
+# stopped on 'timestep too small' at 29 us, and with trapezoidal steps at
+# 10 us, so the default comes first.
 set result ""
 set attempt 0
-foreach setting {{.option reltol=1e-3 method=trap} {} {.option reltol=1e-3}} {
+foreach setting {{} {.option reltol=1e-3} {.option reltol=1e-3 method=trap}} {
     try {
         set result [run_loop "$deck$setting\n" $forced loop[incr attempt]]
         break

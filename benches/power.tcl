@@ -1,9 +1,13 @@
 source [file join [file dirname [info script]] lib macro.tcl]
 
-# Two runs of one window each: the analog macro with tune_ctrl in d_cosim
-# draws vdd, and the mapped netlist of tune_ctrl alone, clocked by 4 MHz and
-# 1 MHz sources with real edges, draws vddd. The reset code 64 is the preset
-# code of the logic run, where 4 MHz counts 128 and the code holds.
+# The analog macro with tune_ctrl in d_cosim draws vdd over one window. The
+# mapped netlist of tune_ctrl alone, clocked by 4 MHz and 1 MHz sources with
+# real edges, draws vddd at the reset code 64, where 4 MHz counts 128 and the
+# code holds. One whole window of the mapped netlist takes over an hour on
+# one thread (about 3,000 transistors), so its current is averaged over 1 us
+# of steady counting, 4 oscillator cycles and one reference cycle, and taken
+# as the window's. The update at the window's end, once in 32 us, is left
+# out, so the logic's figure is an estimate.
 
 bench::setup
 set dir [bench::get dir]
@@ -11,8 +15,8 @@ set vdd [bench::get vdd]
 set vddd [bench::get vddd]
 
 # ANALOG MACRO
-# Reset ends at 2 us. The window is the ninth and tenth microsecond on, once
-# the bias, vcm and the oscillator have settled.
+# Reset ends at 2 us. The window runs from 10 to 42 us, once the bias, vcm
+# and the oscillator have settled.
 set deck [bench::head "power: analog macro with tune_ctrl in d_cosim"]
 append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
 append deck [bench::supplies] [bench::macro] [bench::limiter] "
@@ -58,9 +62,10 @@ ccode6 code6 0 10f
 clock lock 0 10f
 .control
 save i(vlogic) v(code6) v(lock)
-tran 1n 36u 0 5n
-meas tran logic_current avg i(vlogic) from=3u to=35u
-meas tran logic_code6 find v(code6) at=35u
+tran 1n 3.05u 0 5n
+meas tran logic_current avg i(vlogic) from=2u to=3u
+meas tran logic_code6 find v(code6) at=3u
+meas tran logic_end find v(code6) at=3.04u
 .endc
 .end
 "
@@ -68,9 +73,10 @@ if {![file isfile [file join $bench::root build logic tune_ctrl_mapped.sp]]} {
     error "power: build/logic/tune_ctrl_mapped.sp is missing; run make first"
 }
 set text [meas::spice_batch $dir $deck logic]
+meas::printed_value $text logic_end
 set logic_ua [expr {-1e6 * [meas::printed_value $text logic_current]}]
 if {[meas::printed_value $text logic_code6] < $vddd / 2} {
-    error "power: the mapped logic left the reset code 64 during the window"
+    error "power: the mapped logic is not at its reset code 64"
 }
 
 bench::figure analog_ua $analog_ua

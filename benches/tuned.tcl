@@ -16,11 +16,10 @@ proc sweep_plot {session sign} {
     return [meas::read_table $table]
 }
 
-# When ngspice cannot find the operating point it falls back on a transient
-# from supplies at zero and prints no error, which leaves the macro dead
-# (gains near 1e-16). Such a sweep is solved again in a new session from the
-# operating point of the neighbouring code, and fails the bench if it is
-# dead again.
+# A dead sweep (gains near 1e-16) means that no operating point was found,
+# not even by the transient fallback. Such a sweep is solved again in a new
+# session from the operating point of the neighbouring code, and fails the
+# bench if it is dead again.
 proc live_sweep {session_name code sign} {
     upvar 1 $session_name session
     global deck dir
@@ -58,9 +57,9 @@ set codes [bench::locked_codes "tuned: trim search"]
 
 # FILTER AT THE LOCKED CODES
 set deck [bench::head "tuned: filter at the locked codes" held]
-append deck [bench::supplies] [bench::code_drivers [lindex $codes 0]] \
+append deck [bench::supplies steady] [bench::code_drivers [lindex $codes 0]] \
     [bench::macro] [bench::source_ac] [bench::limiter]
-set session [meas::spice_open $dir $deck filter]
+set session [bench::held_session $dir $deck filter]
 
 set centre_errors {}
 set rejections {}

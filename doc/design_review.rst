@@ -81,8 +81,11 @@ and stands in ``signoff/pending``.
      - The mapped logic simulated with the analog macro took 18 minutes or
        more.
      - One command bench: vdd from the macro with tune_ctrl in d_cosim over
-       one window, vddd from the mapped netlist alone.
-     - ``power`` bench
+       one window, vddd from the mapped netlist alone. A whole window of
+       the mapped netlist still takes over an hour on one thread, so vddd
+       is averaged over 1 us of counting and is an estimate.
+     - ``power`` bench (15.6 minutes at tt); the whole-window logic run
+       stands in ``signoff/pending``
    * - DR-9
      - moderate
      - Unit OTA copies would give about 150 OTAs and minutes a corner.
@@ -106,11 +109,14 @@ and stands in ``signoff/pending``.
      - An oscillator OTA offset Vos slows the oscillator by
        1/(1-(Vos/Vd)^2); with Vd near 30 mV about 2.5 mV of offset takes
        the centre out of 4%, and no row looked at centre with mismatch.
-     - The oscillator OTA has 24 unit fingers (twice the input OTA, on half
-       the filter capacitor), which halves its offset power, and Vd is
-       40 mV. The project row centre_tuned_mismatch holds the centre to 4%
-       in the 20 mismatch samples that ``tuned`` already runs.
-     - ``tuned`` bench with 20 fixed seeds
+     - Still open. The oscillator OTA has 24 unit fingers (twice the input
+       OTA, on half the filter capacitor), and Vd is 40 mV, so its offset
+       costs 0.03% a sigma. The project row centre_tuned_mismatch holds
+       the centre to 4% in the 20 mismatch samples that ``tuned`` already
+       runs, and it fails: 1.24 to 14.03% at tt. Nearly all of the spread
+       is in the comparator, whose two separate threshold pairs and
+       weak-inversion tails give 4.75% and 3.8% of period sigma.
+     - ``tuned`` bench with 20 fixed seeds; ``signoff/pending``
    * - R2-2
      - serious
      - The rows bound to the extracted core could all pass on the
@@ -128,5 +134,6 @@ and stands in ``signoff/pending``.
        all pass.
      - ``tuned`` prints the bandwidth between the -3 dB edges it already
        finds. The project row bandwidth holds it to 1.06 MHz within 10% at
-       every corner.
-     - ``tuned`` bench, project row bandwidth
+       every corner. It is met at tt, ff_cold and ff_hot and fails at ss_hot
+       (1.176 MHz) and ss_cold (1.262 MHz), where the centre is tuned high.
+     - ``tuned`` bench, project row bandwidth; ``signoff/pending``

@@ -41,7 +41,7 @@ $(LOGIC_BUILD)/tune_ctrl_gate_tb.vvp: $(LOGIC_BUILD)/tune_ctrl_mapped.v tests/lo
 	  2> $(LOGIC_BUILD)/tune_ctrl_gate_tb.warnings || { cat $(LOGIC_BUILD)/tune_ctrl_gate_tb.warnings; exit 1; }
 
 define logic_vvp_run
-	timeout 600 vvp -n $(LOGIC_BUILD)/$(1).vvp > $(LOGIC_BUILD)/$(1).log 2>&1; status=$$?; \
+	vvp -n $(LOGIC_BUILD)/$(1).vvp > $(LOGIC_BUILD)/$(1).log 2>&1; status=$$?; \
 	cat $(LOGIC_BUILD)/$(1).log; \
 	test $$status -eq 0 && grep -qx PASS $(LOGIC_BUILD)/$(1).log
 endef
@@ -53,10 +53,10 @@ logic-test: $(LOGIC_BUILD)/tune_ctrl_tb.vvp $(LOGIC_BUILD)/tune_ctrl_ports_tb.vv
 
 # NGSPICE RUNS
 # Each run gets its own folder and start-up file. The sourcepath holds the
-# kit's models, its standard-cell SPICE and the project root. The second
-# argument limits the run in seconds. One window of the mapped netlist takes
-# far longer than the co-simulation, because every cell is simulated on
-# transistors.
+# kit's models, its standard-cell SPICE and the project root. Each deck
+# bounds its own run by its transient span. One window of the mapped netlist
+# takes far longer than the co-simulation, because every cell is simulated
+# on transistors.
 
 define logic_spice_run
 	test -d '$(LOGIC_KIT)' || { echo 'no kit at $(LOGIC_KIT): set PDK_ROOT' >&2; exit 1; }
@@ -68,13 +68,13 @@ define logic_spice_run
 	  'setcs sourcepath = ( $$sourcepath $(LOGIC_KIT)/libs.tech/ngspice/models $(LOGIC_KIT)/libs.ref/sg13g2_stdcell/spice $(CURDIR) )' \
 	  > $(LOGIC_BUILD)/$(1)/.spiceinit
 	cd $(LOGIC_BUILD)/$(1) && { /usr/bin/time -f 'cpu_seconds = %U' -o time.log \
-	  timeout $(2) ngspice -b $(CURDIR)/tests/logic/$(1).sp > $(1).log 2>&1; \
+	  ngspice -b $(CURDIR)/tests/logic/$(1).sp > $(1).log 2>&1; \
 	  status=$$?; grep -E '^(at |code at|frozen|forced|osc_out idle|logic_|failures|FAIL)' $(1).log; cat time.log; \
 	  test $$status -eq 0 && grep -qx 'failures = 0' $(1).log; }
 endef
 
 logic-cosim: $(LOGIC_BUILD)/tune_ctrl.vvp $(LOGIC_BUILD)/tune_ctrl_vvp.sp
-	$(call logic_spice_run,cosim_check,1800)
+	$(call logic_spice_run,cosim_check)
 
 logic-mapped: $(LOGIC_BUILD)/tune_ctrl_mapped.sp
-	$(call logic_spice_run,mapped_window,10800)
+	$(call logic_spice_run,mapped_window)

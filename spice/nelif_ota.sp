@@ -25,9 +25,11 @@ xtail2 src2 vbn vss vss sg13_lv_nmos w={n*2u} l=3u ng={n}
 
 * LOADS
 * strong inversion halves their noise against the pair's; vdsat 0.23 V
-* still fits the 0.39 V left at 1.08 V with the swing
-xload1 outn vbp vdd vdd sg13_lv_pmos w={n*1u} l=6u ng={n}
-xload2 outp vbp vdd vdd sg13_lv_pmos w={n*1u} l=6u ng={n}
+* still fits the 0.39 V left at 1.08 V with the swing. L = 3 um, not 6:
+* the load gates are the replica diode's whole load, and at 6 um their lag
+* let the output common modes of I and Q cycle rail to rail at 1.08 V, -40 C
+xload1 outn vbp vdd vdd sg13_lv_pmos w={n*0.5u} l=3u ng={n}
+xload2 outp vbp vdd vdd sg13_lv_pmos w={n*0.5u} l=3u ng={n}
 
 * CMFF REPLICA
 * One finger a side at the pair's density: its current follows the tail
@@ -36,7 +38,7 @@ xrep1 drainrep inp srcrep vss sg13_lv_nmos w=1u l=1.5u ng=1
 xrep2 drainrep inn srcrep vss sg13_lv_nmos w=1u l=1.5u ng=1
 xrepcas vbp vcas drainrep vss sg13_lv_nmos w=2u l=0.5u ng=2
 xreptail srcrep vbn vss vss sg13_lv_nmos w=4u l=3u ng=2
-xrepload vbp vbp vdd vdd sg13_lv_pmos w=2u l=6u ng=2
+xrepload vbp vbp vdd vdd sg13_lv_pmos w=1u l=3u ng=2
 
 * WIRE LOADS
 xwo1 outp vss cparasitic c={2f+n*0.5f}

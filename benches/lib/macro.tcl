@@ -111,13 +111,28 @@ vhold_qb qb vss dc {vdd}} text
 # serves the operating point of the small-signal analyses. A ramped
 # reference current made ngspice stop on 'timestep too small' at iref, so
 # the reference is on from the start.
-proc ::bench::supplies {} {
-    return [string map [list @VDD@ [get vdd] @VDDD@ [get vddd]] {
-vsupply vdd 0 dc @VDD@ pwl(0 0 1u @VDD@)
-vlogic vddd 0 dc @VDDD@ pwl(0 0 1u @VDDD@)
-iref vdd iref 10u
-rref vdd iref 10meg
-}]
+# Transients start from supplies ramped over 1 us. The small-signal decks
+# keep them steady instead: when Newton, gmin and source stepping all fail,
+# ngspice falls back on a transient operating point, which with ramped
+# supplies ends near 0 V with no error line.
+proc ::bench::supplies {{form ramped}} {
+    switch -- $form {
+        ramped {set shape " pwl(0 0 1u @VDD@)"}
+        steady {set shape ""}
+        default {error "bench: unknown form \"$form\" of the supplies"}
+    }
+    set text "vsupply vdd 0 dc @VDD@$shape\n"
+    append text "vlogic vddd 0 dc @VDDD@[string map {@VDD@ @VDDD@} $shape]\n"
+    append text "iref vdd iref 10u\nrref vdd iref 10meg\n"
+    return [string map [list @VDD@ [get vdd] @VDDD@ [get vddd]] $text]
+}
+
+# A small-signal session. The transient operating point runs 40 us, long
+# enough for the common modes to settle from zero at every corner.
+proc ::bench::held_session {dir deck name} {
+    set session [meas::spice_open $dir $deck $name]
+    meas::spice_cmd $session "optran 1 1 1 20n 40u 0"
+    return $session
 }
 
 # The code reaches the DAC through kit buffers on the logic supply, as it
@@ -205,7 +220,12 @@ proc ::bench::search_start {session code} {
     variable search
     set counts [expr {[info exists search] && [dict exists $search counts] ? [dict get $search counts] : {}}]
     set search [dict create session $session time 4e-6 code $code counts $counts]
-    meas::spice_cmd $session "stop when time = 4u\ntran 2n 400u 0 10n uic"
+    set commands {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend commands "alter vbit$bit dc = [expr {(($code >> $bit) & 1) * [get vddd]}]"
+    }
+    lappend commands "stop when time = 4u" "tran 2n 400u 0 10n uic"
+    meas::spice_cmd $session [join $commands \n]
     return [count_window $session 4e-6 $code]
 }
 
@@ -770,7 +790,7 @@ proc ::bench::nodeset_line {text} {
 # the plain Newton start, which is the stage that uses them. The deck must
 # hold vcm and the bit sources of code_drivers.
 proc ::bench::seeded_session {dir deck name code neighbour} {
-    set session [meas::spice_open $dir $deck ${name}_seed]
+    set session [held_session $dir $deck ${name}_seed]
     try {
         meas::spice_cmd $session [code_alters $neighbour]
         set text ""
@@ -787,7 +807,7 @@ proc ::bench::seeded_session {dir deck name code neighbour} {
     if {$text eq ""} {
         error "seeded_session: no operating point at code $neighbour either"
     }
-    set session [meas::spice_open $dir "$deck[nodeset_line $text]" $name]
+    set session [held_session $dir "$deck[nodeset_line $text]" $name]
     meas::spice_cmd $session "[code_alters $code]\noption noopiter=0"
     return $session
 }

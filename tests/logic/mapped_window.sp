@@ -38,7 +38,8 @@ cosc_out osc_out 0 50f
 clock lock 0 50f
 
 .control
-set norefvalue
+* The progress lines show how far a run got if it stops early
+unset norefvalue
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(lock) v(test_out) v(osc_out) i(vvddd)
 tran 1n 36u

@@ -29,9 +29,37 @@ branch (the outputs) and at the oscillator integrator; node 1 is held by
 
 ## Results
 
-Schematic simulations in ngspice with the kit's models; nothing is drawn yet,
-so no figure comes from an extracted layout, and there is no real-number
-model yet. RESULTS_TABLE
+Every figure below comes from the schematic, simulated in ngspice with the
+kit's models. Nothing is drawn yet, so no figure comes from an extracted
+layout, and there is no real-number model yet. Unless marked, the figures
+are from `signoff run signoff/nelif.toml -j 7` of 20 Dec 2026 (run A). Rows
+marked B come from `signoff sim` of one bench at one corner on the same
+day, after the bench changes for operating points and time steps at
+ss_cold and ff_hot, which that run did not yet have.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| centre_tuned | at most 4% | 0.97% | 12.71% at ss_cold (B), 5.14% at ff_hot | not met |
+| centre_tuned_mismatch (project) | at most 4% | 1.24 to 14.03% over 20 samples | 14.03% | not met |
+| image_rejection | at least 22 dB | 34.85 dB | 34.08 dB at ss_cold (B) | met |
+| image_rejection_mismatch | at least 22 dB | 27.96 dB, worst of 20 samples | | met |
+| noise | at most 100 nV/rtHz | 77.75 | 94.89 at ff_hot | met |
+| bandwidth (project) | 0.954 to 1.166 MHz | 1.105 MHz | 1.262 at ss_cold (B), 1.176 at ss_hot | not met |
+| hd3 | at most -30 dBc | -40.37 dBc | -35.35 dBc at ff_cold (ss_cold -37.75 and ff_hot -43.43, B) | met |
+| power | at most 400 uW | 240.7 uW | tt only | met |
+| function (tone rejection) | at least 22 dB | 35.10 dB | 34.72 dB at ss_cold | met |
+| function_pass | at least 3 dB | 7.25 dB | 6.50 dB at ff_hot | met |
+| lock_windows | at most 3 | 1 | 1 | met |
+| lock_hold | at most 1 code | 0 | 0 | met |
+| dac_step | at most 1% | 0.76% | 1.005% at ff_cold | not met |
+| dac_range | at least 2% | 37.1% | 3.65% at ss_hot | met |
+| cmfb_stability | at least 45 deg | 63.0 deg | 54.8 deg at ff_cold | met |
+| node1_common_mode (project) | at most 40 mV | 9.4 mV | 20.1 mV at ss_hot | met |
+| startup | at most 10 us | 4.51 us | 5.83 us at ss_cold | met |
+| model, logic bench and flow rows | | | | not built |
+
+The power figure adds the logic's current from the mapped netlist over 1 us
+of counting, an estimate, to the analog current over one window.
 
 The limits are the specification's; rows not met, and parts not built, are
 listed with their reasons in `signoff/pending`, which CI prints.
@@ -49,7 +77,7 @@ is listed in `signoff/pending`.
 Set-up, on a machine with the EDA tools, ngspice 45 and the kit under
 PDK_ROOT:
 
-    sudo apt-get install -y make tcl time
+    sudo apt-get install -y make tcl time patch
     make
 
 `make` compiles tune_ctrl for d_cosim and maps it to kit cells. `make demo`
@@ -77,5 +105,6 @@ CI_TIME minutes on 8 cores.
 | doc/ | design review, notes on each design failure |
 
 Simulations run with `cshunt=1e-15` (1 fF on every node) and gear
-integration; without it, ngspice stopped on 'timestep too small' inside
-comparator transitions (see `doc/notes/sim-timestep.md`).
+integration. Without it, ngspice stopped on 'timestep too small' inside
+comparator transitions, and the transient benches still start again with
+another numerical setting when that happens.

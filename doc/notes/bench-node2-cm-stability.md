@@ -33,4 +33,4 @@ The crossing frequency follows the detector and trim currents, which follow the 
 
 ## Fix
 
-Open. Common-mode capacitance at node 2 is the change that works: 0.5 pF per pin brings code 127 to 47 degrees at tt. It adds 0.25 pF of differential capacitance, which can be taken from the floating integrating capacitors to keep 4.32 pF. The oscillator integrator needs the same at its own nodes. Neither change has been run at the other corners, in the filter's response or in the start-up run.
+Common-mode capacitance at the nodes is the change that works. The biquad now has 1 pF of MIM (w=l=25.8u) from each pin of node 1 and node 2 to vss, and the floating capacitors are 3.82 pF (two 1.91 pF MIM in parallel), so each node keeps 4.32 pF of differential capacitance. The oscillator integrator has 0.5 pF (w=l=18.2u) from each side to vss and 1.91 pF floating, which keeps its 2.16 pF. With them, the cmfb bench at tt (schematic, no mismatch) gives a worst margin of 60.1 degrees over all loops and codes, and the startup bench at tt settles in 9.15 us with the oscillator running. In the signoff run of 20 Dec 2026, with the shorter OTA loads of the note on output common modes cycling at ss_cold, the worst margin over all loops and codes was 54.8 degrees (ff_cold) and the start-up settled in 3.7 to 5.8 us at every corner.

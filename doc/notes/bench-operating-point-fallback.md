@@ -13,3 +13,11 @@ That run set `noopiter`, which we had used to avoid the singular-matrix warnings
 Both benches check every operating point. The dac bench accepts a sweep whose gain reaches 1e-3 (the passband gain is near 2.2 and the image response near 0.1), and the cmfb bench accepts an operating point with vcm above a quarter of vdd. They start with `noopiter`, which took 1.19 s a code (operating point and sweep) at tt against 1.40 s with the plain start, and a code that fails is solved again with `option noopiter=0`.
 
 At ss_cold, codes 79 and 93 failed both ways, also in new sessions, and after such a failure ngspice often failed the next codes in the same session as well. For these the bench closes the session, solves the neighbouring code in a new one, and opens another with every node voltage of that point as a nodeset, which the plain Newton start then uses. Codes 79 and 93 converged this way from codes 78 and 92, and the session went on with the following codes. A code that fails even so stops the bench with an error.
+
+## Second failure
+
+In the CI run of 20 Dec 2026 the tuned and dac benches still stopped at ss_cold: the tuned bench found no operating point at code 94, nor at code 93 in a new session, although the main session had solved code 93 a moment before. With the filter's common-mode cycle mended (see the note on output common modes cycling at ss_cold), the point itself is stable, and a 40 us transient from zero reaches it.
+
+## Second fix
+
+The small-signal decks (tuned, dac and cmfb) now keep their supplies steady, with no ramp, and every session sets `optran 1 1 1 20n 40u 0`. The normal Newton, gmin and source stepping still come first, and the transient fallback then runs 40 us from zero with the supplies on, which settles the macro instead of leaving it at 0 V. On the failing deck at ss_cold, code 94 solved this way in 18 s to vcm 0.630 V and outputs at 0.607 V, where the ramped supplies had left vcm at 1.2 uV. The tuned bench at ss_cold then ran to its end (`signoff sim` at ss_cold, locked codes 93 to 95).

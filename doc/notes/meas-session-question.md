@@ -8,4 +8,4 @@ A session deck with an undefined parameter never returned from `meas::spice_open
 
 The session reader no longer blocks in `gets`. It collects output through a readable event and splits lines itself, so that a question without a newline is also seen. On any line that ends in `y/n ?` it answers `n`, and ngspice then exits with `ERROR: fatal error in ngspice, exit(1)`. The command fails at the end of file with the `Undefined parameter` lines in its message, and the session is marked as ended.
 
-Both cases are covered: session-2.4 in the tests opens a deck with an undefined parameter, and a bad `alterparam` followed by `reset` was run by hand and ended the same way.
+Both cases are covered: session-2.4 in the tests opens a deck with an undefined parameter, and a bad `alterparam` followed by `reset` was run once outside the tests and ended the same way.

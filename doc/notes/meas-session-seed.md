@@ -9,4 +9,4 @@ The trim search relies on one ngspice process keeping its mismatch sample while 
 
 ## What to do
 
-Every deck that is opened with `meas::spice_open` for a search must set a fixed seed. The header that signoff writes for each corner and sample contains `.option seed`, so decks that include it are safe. Test session-1.2 runs the divider with a seed and checks that the draw is kept. The case without a seed was run by hand only.
+Every deck that is opened with `meas::spice_open` for a search must set a fixed seed. The header that signoff writes for each corner and sample contains `.option seed`, so decks that include it are safe. Test session-1.2 runs the divider with a seed and checks that the draw is kept. The case without a seed was run once outside the tests only.
