@@ -31,21 +31,19 @@ branch (the outputs) and at the oscillator integrator; node 1 is held by
 
 Every figure below comes from the schematic, simulated in ngspice with the
 kit's models. Nothing is drawn yet, so no figure comes from an extracted
-layout, and there is no real-number model yet. Unless marked, the figures
-are from `signoff run signoff/nelif.toml -j 7` of 20 Dec 2026 (run A). Rows
-marked B come from `signoff sim` of one bench at one corner on the same
-day, after the bench changes for operating points and time steps at
-ss_cold and ff_hot, which that run did not yet have.
+layout, and there is no real-number model yet. The figures are from the
+last CI run (`signoff run signoff/nelif.toml` under `make check`, on a clean
+clone, 20 Dec 2026).
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| centre_tuned | at most 4% | 0.97% | 12.71% at ss_cold (B), 5.14% at ff_hot | not met |
+| centre_tuned | at most 4% | 0.97% | 12.71% at ss_cold, 5.14% at ff_hot | not met |
 | centre_tuned_mismatch (project) | at most 4% | 1.24 to 14.03% over 20 samples | 14.03% | not met |
-| image_rejection | at least 22 dB | 34.85 dB | 34.08 dB at ss_cold (B) | met |
+| image_rejection | at least 22 dB | 34.85 dB | 34.08 dB at ss_cold | met |
 | image_rejection_mismatch | at least 22 dB | 27.96 dB, worst of 20 samples | | met |
 | noise | at most 100 nV/rtHz | 77.75 | 94.89 at ff_hot | met |
-| bandwidth (project) | 0.954 to 1.166 MHz | 1.105 MHz | 1.262 at ss_cold (B), 1.176 at ss_hot | not met |
-| hd3 | at most -30 dBc | -40.37 dBc | -35.35 dBc at ff_cold (ss_cold -37.75 and ff_hot -43.43, B) | met |
+| bandwidth (project) | 0.954 to 1.166 MHz | 1.105 MHz | 1.262 at ss_cold, 1.176 at ss_hot | not met |
+| hd3 | at most -30 dBc | -40.37 dBc | -35.35 dBc at ff_cold | met |
 | power | at most 400 uW | 240.7 uW | tt only | met |
 | function (tone rejection) | at least 22 dB | 35.10 dB | 34.72 dB at ss_cold | met |
 | function_pass | at least 3 dB | 7.25 dB | 6.50 dB at ff_hot | met |
@@ -88,8 +86,12 @@ image tone. The test command, which CI runs through `.ci/run`, is
     make check
 
 It runs the tests of the measurement procedures and of the logic, then
-`signoff run` on every configuration in `signoff/`. The last CI run took
-CI_TIME minutes on 8 cores.
+`signoff run` on every configuration in `signoff/`. The last CI run, on a
+clean clone with an empty HOME on 20 Dec 2026, took 51 minutes (3064 s) on
+this machine's 8 cores, with one other simulation running beside it for
+most of that time. It ended SIGNOFF OPEN, with the planted fault caught.
+The specification aims at 30 minutes, which this first cut misses: the loop
+bench alone runs 29 to 36 minutes at each corner.
 
 ## Layout of the project
 

@@ -28,4 +28,11 @@ The up and down trip points come from two separate threshold pairs (w = 4 um, l 
 
 ## Fix
 
-Not done yet. The estimates are one threshold pair whose gates q swaps between the ladder ends, so that its offset cancels to first order; comparator tails of about 56 um2 each in strong inversion, as a common-centroid pair; and a replica four times larger (about 2 uA more). Together they come to about 0.9% period sigma. None of these has been simulated, and the other corners, the other codes and the filter OTAs' own mismatch were not examined.
+Not in the macro yet. A second attempt was simulated on a scratch copy of the oscillator, with the filter left out, at tt and code 64:
+
+- one threshold pair (w = 4 um, l = 0.3 um, as the integrator pair) whose gates eight transmission gates (NMOS 1/0.13 um, PMOS 2/0.13 um), driven by the comparator outputs, swap between the ladder ends
+- every comparator tail from a long unit, w = 6 um, l = 5 um, two units a tail (60 um2, gm/Id near 12 at tt and 15 at ss_cold; strong inversion does not fit in the 0.175 V that the first-stage tail has at ss_cold)
+- a replica-size parameter in nelif_ota, 4 in the oscillator's OTA and 1 in the filter's
+- the ladder's outer segments at 12.25 um and the drive segments at 19.65 um, which brings the count at code 64 back to 124.1
+
+Over seeds 1 to 20 the count sigma fell from 7.34% to 1.52% (range 119.3 to 126.6 against 104.5 to 140.9), and the supply current rose by 0.13 uA. A one-sigma threshold shift of a threshold-pair device now moves the period by 0.1 to 0.2% instead of 2.45%, and of a tail by 0.62% instead of 2.69%. The worst seed still sits 3.9% below nominal, through the threshold pair's length mismatch or compression at 65 mV of drive, the minimum-size transmission gates and the replica diode, none of which has been separated yet. Tails twice as large gave 1.92%, which is not understood. The comparator is no faster: the ramp overshoots the threshold by 18.4% at tt and 27.3% at ss_cold, so the tracking error over corners is unchanged. Nothing was run with the filter, the loop, other corners or other codes.

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The loop tunes the oscillator to 4 MHz, and the filter centre should then sit at 2.00 MHz at every corner. In the signoff run of 20 Dec 2026 (schematic, no mismatch) the tuned bench found:
+The loop tunes the oscillator to 4 MHz, and the filter centre should then sit at 2.00 MHz at every corner. In the CI run of 20 Dec 2026 (schematic, no mismatch) the tuned bench found:
 
 | Corner | Locked codes | Centre error at the locked codes |
 |---|---|---|
@@ -12,7 +12,7 @@ The loop tunes the oscillator to 4 MHz, and the filter centre should then sit at
 | ss_hot | 125 to 127 | 2.7 to 3.6%, centre high |
 | ss_cold | 93 to 95 | 12.7% at code 93, centre high |
 
-The ss_cold figure comes from `signoff sim` of the tuned bench after the bench change for operating points at that corner. The bandwidth follows the centre, so the bandwidth row fails at ss_hot (1.176 MHz) and ss_cold (1.262 MHz) as well.
+The bandwidth follows the centre, so the bandwidth row fails at ss_hot (1.176 MHz) and ss_cold (1.262 MHz) as well.
 
 ## Cause
 
