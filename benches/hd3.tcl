@@ -15,13 +15,9 @@ append deck [bench::supplies] [bench::code_drivers $code] [bench::macro] \
     [bench::source_tone 0.1 2e6 -1 4u] [bench::limiter]
 set table [file join $dir tone.txt]
 
-# ngspice can stop on 'timestep too small' inside a comparator transition
-# (seen at ss_cold and ff_hot), so the run starts again from zero with
-# another numerical setting
-set done 0
-set attempt 0
-foreach setting {{} {.option reltol=5e-5} {.option method=trap} {.option reltol=1e-3}} {
-    set session [meas::spice_open $dir "$deck$setting\n" tone[incr attempt]]
+proc tone_run {setting name} {
+    global deck dir table
+    set session [meas::spice_open $dir "$deck$setting" $name]
     try {
         meas::spice_cmd $session [join [list \
             "save v(out_ip) v(out_in)" \
@@ -30,22 +26,14 @@ foreach setting {{} {.option reltol=5e-5} {.option method=trap} {.option reltol=
             "let out_i = v(out_ip) - v(out_in)" \
             "set wr_singlescale" "set wr_vecnames" \
             "wrdata $table out_i"] \n]
-        set done 1
-    } trap {} {message} {
-        if {![string match -nocase "*timestep too small*" $message]} {
-            error $message
-        }
-        bench::note "tone run stopped by ngspice at a time step; running it again with another numerical setting"
     } finally {
         catch {meas::spice_close $session}
     }
-    if {$done} {
-        break
-    }
 }
-if {!$done} {
-    error "hd3: the tone run failed with every numerical setting"
-}
+
+# Stops on 'timestep too small' were seen at ss_cold and ff_hot
+bench::with_settings "hd3 tone run" tone \
+    {{} {.option reltol=5e-5} {.option method=trap} {.option reltol=1e-3}} tone_run
 
 set data [meas::read_table $table]
 set times {}

@@ -90,10 +90,10 @@ bench::note "forcing code $forced, one below the locked codes $codes"
 # One paused transient: the port sequence, the windows until lock, then one
 # window with the tones. It runs again from the start with another numerical
 # setting when ngspice stops on 'timestep too small'.
-proc run_loop {deck forced name} {
+proc run_loop {deck forced setting name} {
     global release window most_windows
     set dir [bench::get dir]
-    set session [meas::spice_open $dir $deck $name]
+    set session [meas::spice_open $dir "$deck$setting" $name]
     try {
         return [loop_session $session $forced]
     } finally {
@@ -155,22 +155,9 @@ append deck [bench::supplies] [bench::macro] [stimulus $forced] [bench::limiter]
 # At tt, reltol 1e-3 ran about a third faster than the default 1e-4 but
 # stopped on 'timestep too small' at 29 us, and with trapezoidal steps at
 # 10 us, so the default comes first.
-set result ""
-set attempt 0
-foreach setting {{} {.option reltol=1e-3} {.option reltol=1e-3 method=trap}} {
-    try {
-        set result [run_loop "$deck$setting\n" $forced loop[incr attempt]]
-        break
-    } trap {} {message} {
-        if {![string match -nocase "*timestep too small*" $message]} {
-            error $message
-        }
-        bench::note "loop stopped by ngspice at a time step; running it again with another numerical setting"
-    }
-}
-if {$result eq ""} {
-    error "loop: the run failed with every numerical setting"
-}
+set result [bench::with_settings loop loop \
+    {{} {.option reltol=1e-3} {.option reltol=1e-3 method=trap}} \
+    [list run_loop $deck $forced]]
 set lock_at_release [dict get $result lock_at_release]
 set windows [dict get $result windows]
 set tones [dict get $result tones]

@@ -73,6 +73,8 @@ if {![file isfile [file join $bench::root build logic tune_ctrl_mapped.sp]]} {
     error "power: build/logic/tune_ctrl_mapped.sp is missing; run make first"
 }
 set text [meas::spice_batch $dir $deck logic]
+
+# A measure just short of the end fails if the run stopped early
 meas::printed_value $text logic_end
 set logic_ua [expr {-1e6 * [meas::printed_value $text logic_current]}]
 if {[meas::printed_value $text logic_code6] < $vddd / 2} {

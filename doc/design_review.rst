@@ -84,8 +84,8 @@ and stands in ``signoff/pending``.
        one window, vddd from the mapped netlist alone. A whole window of
        the mapped netlist still takes over an hour on one thread, so vddd
        is averaged over 1 us of counting and is an estimate.
-     - ``power`` bench (15.6 minutes at tt); the whole-window logic run
-       stands in ``signoff/pending``
+     - ``power`` bench (15.6 minutes at tt); the estimate is stated
+       beside the power figure in the README
    * - DR-9
      - moderate
      - Unit OTA copies would give about 150 OTAs and minutes a corner.

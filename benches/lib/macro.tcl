@@ -116,19 +116,19 @@ vhold_qb qb vss dc {vdd}} text
 # ngspice falls back on a transient operating point, which with ramped
 # supplies ends near 0 V with no error line.
 proc ::bench::supplies {{form ramped}} {
+    set vdd [get vdd]
+    set vddd [get vddd]
     switch -- $form {
-        ramped {set shape " pwl(0 0 1u @VDD@)"}
-        steady {set shape ""}
+        ramped {set text "vsupply vdd 0 dc $vdd pwl(0 0 1u $vdd)\nvlogic vddd 0 dc $vddd pwl(0 0 1u $vddd)\n"}
+        steady {set text "vsupply vdd 0 dc $vdd\nvlogic vddd 0 dc $vddd\n"}
         default {error "bench: unknown form \"$form\" of the supplies"}
     }
-    set text "vsupply vdd 0 dc @VDD@$shape\n"
-    append text "vlogic vddd 0 dc @VDDD@[string map {@VDD@ @VDDD@} $shape]\n"
-    append text "iref vdd iref 10u\nrref vdd iref 10meg\n"
-    return [string map [list @VDD@ [get vdd] @VDDD@ [get vddd]] $text]
+    return "${text}iref vdd iref 10u\nrref vdd iref 10meg\n"
 }
 
-# A small-signal session. The transient operating point runs 40 us, long
-# enough for the common modes to settle from zero at every corner.
+# A small-signal session. The transient operating point runs 40 us in
+# 20 ns steps, long enough for the common modes to settle from zero at
+# every corner (startup settles within 6 us).
 proc ::bench::held_session {dir deck name} {
     set session [meas::spice_open $dir $deck $name]
     meas::spice_cmd $session "optran 1 1 1 20n 40u 0"
@@ -220,12 +220,7 @@ proc ::bench::search_start {session code} {
     variable search
     set counts [expr {[info exists search] && [dict exists $search counts] ? [dict get $search counts] : {}}]
     set search [dict create session $session time 4e-6 code $code counts $counts]
-    set commands {}
-    for {set bit 0} {$bit < 7} {incr bit} {
-        lappend commands "alter vbit$bit dc = [expr {(($code >> $bit) & 1) * [get vddd]}]"
-    }
-    lappend commands "stop when time = 4u" "tran 2n 400u 0 10n uic"
-    meas::spice_cmd $session [join $commands \n]
+    meas::spice_cmd $session "[code_alters $code]\nstop when time = 4u\ntran 2n 400u 0 10n uic"
     return [count_window $session 4e-6 $code]
 }
 
@@ -285,6 +280,25 @@ proc ::bench::locked_codes {title} {
     set codes [dict get [search $deck [get dir]] codes]
     note "locked codes: $codes"
     return $codes
+}
+
+# Runs a transient bench's command once with each numerical setting in
+# turn until ngspice gets past its 'timestep too small' stop, and returns
+# the command's result. The command is called with the setting, to append
+# to its deck, and a run name.
+proc ::bench::with_settings {what name settings command} {
+    set attempt 0
+    foreach setting $settings {
+        try {
+            return [{*}$command "$setting\n" $name[incr attempt]]
+        } trap {} {message} {
+            if {![string match -nocase "*timestep too small*" $message]} {
+                error $message
+            }
+            note "$what stopped by ngspice at a time step; running it again with another numerical setting"
+        }
+    }
+    error "$what: the run failed with every numerical setting"
 }
 
 # ngspice stops now and then with 'timestep too small' in the comparator's

@@ -17,6 +17,7 @@ at 1.5 us, and the current is averaged from 2 to 3 us, one reference cycle
 and four oscillator cycles of steady counting at code 64. The bench checks
 that the run reached 3.04 us. The window's last edge, where the count is
 compared and the code updated, falls outside that stretch, so the logic's
-figure is an estimate, and the whole-window run stands in the pending list.
+figure is an estimate. The README states this beside the power figure, which
+meets its limit by a wide margin (the logic is under 2% of the total).
 At tt (signoff sim power) the estimate is 3.76 uA against 196.9 uA of the
 analog macro, and the bench took 15.6 minutes.
