@@ -87,9 +87,9 @@ image tone. The test command, which CI runs through `.ci/run`, is
 
 It runs the tests of the measurement procedures and of the logic, then
 `signoff run` on every configuration in `signoff/`. The last CI run, on a
-clean clone with an empty HOME on 20 Dec 2026, took 51 minutes (3064 s) on
+clean clone with an empty HOME on 20 Dec 2026, took 49 minutes (2916 s) on
 this machine's 8 cores, with one other simulation running beside it for
-most of that time. It ended SIGNOFF OPEN, with the planted fault caught.
+its first half hour. It ended SIGNOFF OPEN, with the planted fault caught.
 The specification aims at 30 minutes, which this first cut misses: the loop
 bench alone runs 29 to 36 minutes at each corner.
 
