@@ -25,9 +25,4 @@ xbleed1 bleed1 vbn vss vss sg13_lv_nmos w=4u l=3u ng=2
 xbleed2 bleed2 vbn vss vss sg13_lv_nmos w=4u l=3u ng=2
 xbleedcas1 outp vcas bleed1 vss sg13_lv_nmos w=2u l=0.5u ng=2
 xbleedcas2 outn vcas bleed2 vss sg13_lv_nmos w=2u l=0.5u ng=2
-
-* WIRE LOADS
-xwsense cmsense vss cparasitic c=3f
-xwtail tail vss cparasitic c=2f
-xwfb feedback vss cparasitic c=3f
 .ends nelif_cmd

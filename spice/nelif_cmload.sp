@@ -4,7 +4,4 @@
 * CMFF residues and adds 5 uS of differential damping
 xload1 outp vcm vss rppd w=0.5u l=190u
 xload2 outn vcm vss rppd w=0.5u l=190u
-
-xwire1 outp vss cparasitic c=2f
-xwire2 outn vss cparasitic c=2f
 .ends nelif_cmload

@@ -34,16 +34,16 @@ xload2 outp vbp vdd vdd sg13_lv_pmos w={n*0.5u} l=3u ng={n}
 * CMFF REPLICA
 * One finger a side at the pair's density: its current follows the tail
 * code and the input common mode, and the diode hands it to the loads.
+* The tail and the diode are series-parallel stacks of the unit geometry at
+* the same W/L and current: a one-unit replica alone set 1.6% of the
+* oscillator's period sigma. The diode stack stays small because its gate
+* area sits on vbp with the load gates.
 xrep1 drainrep inp srcrep vss sg13_lv_nmos w=1u l=1.5u ng=1
 xrep2 drainrep inn srcrep vss sg13_lv_nmos w=1u l=1.5u ng=1
 xrepcas vbp vcas drainrep vss sg13_lv_nmos w=2u l=0.5u ng=2
-xreptail srcrep vbn vss vss sg13_lv_nmos w=4u l=3u ng=2
-xrepload vbp vbp vdd vdd sg13_lv_pmos w=1u l=3u ng=2
-
-* WIRE LOADS
-xwo1 outp vss cparasitic c={2f+n*0.5f}
-xwo2 outn vss cparasitic c={2f+n*0.5f}
-xws1 src1 vss cparasitic c={1f+n*0.3f}
-xws2 src2 vss cparasitic c={1f+n*0.3f}
-xwb vbp vss cparasitic c={3f+n*0.5f}
+xreptail1 srcrep vbn reptail1 vss sg13_lv_nmos w=12u l=3u ng=6   ; 6 x 3 tail units, W/L of 2
+xreptail2 reptail1 vbn reptail2 vss sg13_lv_nmos w=12u l=3u ng=6
+xreptail3 reptail2 vbn vss vss sg13_lv_nmos w=12u l=3u ng=6
+xrepload1 vbp vbp repload1 vdd sg13_lv_pmos w=2u l=3u ng=4      ; 4 x 2 load units, W/L of 2
+xrepload2 repload1 vbp vdd vdd sg13_lv_pmos w=2u l=3u ng=4
 .ends nelif_ota
