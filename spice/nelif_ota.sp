@@ -32,18 +32,16 @@ xload1 outn vbp vdd vdd sg13_lv_pmos w={n*0.5u} l=3u ng={n}
 xload2 outp vbp vdd vdd sg13_lv_pmos w={n*0.5u} l=3u ng={n}
 
 * CMFF REPLICA
-* One finger a side at the pair's density: its current follows the tail
+* Four fingers a side at the pair's density: its current follows the tail
 * code and the input common mode, and the diode hands it to the loads.
-* The tail and the diode are series-parallel stacks of the unit geometry at
-* the same W/L and current: a one-unit replica alone set 1.6% of the
-* oscillator's period sigma. The diode stack stays small because its gate
-* area sits on vbp with the load gates.
-xrep1 drainrep inp srcrep vss sg13_lv_nmos w=1u l=1.5u ng=1
-xrep2 drainrep inn srcrep vss sg13_lv_nmos w=1u l=1.5u ng=1
-xrepcas vbp vcas drainrep vss sg13_lv_nmos w=2u l=0.5u ng=2
-xreptail1 srcrep vbn reptail1 vss sg13_lv_nmos w=12u l=3u ng=6   ; 6 x 3 tail units, W/L of 2
-xreptail2 reptail1 vbn reptail2 vss sg13_lv_nmos w=12u l=3u ng=6
-xreptail3 reptail2 vbn vss vss sg13_lv_nmos w=12u l=3u ng=6
-xrepload1 vbp vbp repload1 vdd sg13_lv_pmos w=2u l=3u ng=4      ; 4 x 2 load units, W/L of 2
-xrepload2 repload1 vbp vdd vdd sg13_lv_pmos w=2u l=3u ng=4
+* Four times the old one-finger replica halves its share of the
+* oscillator's period sigma (1.6% with one finger) for 6 iu more an OTA.
+* Series stacks of the unit at the same current ran 7% short of the main
+* tails at the typical bias and 9% at vbn = 0.2 V, which moved the outputs'
+* common mode by 120 mV, so the replica is scaled in parallel.
+xrep1 drainrep inp srcrep vss sg13_lv_nmos w=4u l=1.5u ng=4
+xrep2 drainrep inn srcrep vss sg13_lv_nmos w=4u l=1.5u ng=4
+xrepcas vbp vcas drainrep vss sg13_lv_nmos w=8u l=0.5u ng=8
+xreptail srcrep vbn vss vss sg13_lv_nmos w=16u l=3u ng=8
+xrepload vbp vbp vdd vdd sg13_lv_pmos w=4u l=3u ng=8      ; gate area on vbp, 12 um2, is 0.2 of a 19-finger OTA's loads
 .ends nelif_ota
