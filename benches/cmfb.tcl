@@ -101,7 +101,7 @@ set pins {feedback_driven feedback_load}
 # The reference drain and the diode drive the node, the trim gates load it.
 set cmd [bench::subckt_lines [read_text [bench::get netlist]] nelif_cmd]
 set cmd [bench::split_net $cmd feedback feedback_driven feedback_load \
-    {{xref 0} {xdiode 0} {xdiode 1} {xwfb 0}} {{xtrim1 1} {xtrim2 1}}]
+    {{xref 0} {xdiode 0} {xdiode 1}} {{xtrim1 1} {xtrim2 1}}]
 set cmd_open [variant_text $cmd nelif_cmd_open $pins]
 
 set surroundings "[bench::supplies steady][bench::code_drivers 0][quiet_source]"

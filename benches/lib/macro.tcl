@@ -60,30 +60,58 @@ proc ::bench::note {text} {
 #   held      the whole macro with the oscillator's comparator outputs held,
 #             so that the operating point of the small-signal analyses
 #             exists (a free-running oscillator has none)
+#   search    the macro without its filter, for trim searches: the
+#             oscillator with its bias, DAC, vcm and cascode bias
 # Each form keeps every device in its place, so that every device keeps its
-# mismatch draw: ngspice draws instance by instance.
+# mismatch draw: ngspice draws instance by instance, and the filter is the
+# top's last instance, so leaving it out moves no other draw.
 proc ::bench::head {title {form whole}} {
     variable root
-    # 1 and 0 name the forms of an earlier version: with and without a
-    # running oscillator
-    set form [string map {1 whole 0 held} $form]
     set text "* $title\n"
     append text ".include [get header]\n.include [get netlist]\n"
-    append text ".include [file join $root spice nelif_biquad.sp]\n"
     switch -- $form {
         whole {
+            append text [biquad_include]
             append text ".include [file join $root spice nelif_osc.sp]\n"
             append text ".include [file join $root spice nelif_top.sp]\n"
         }
         held {
+            append text [biquad_include]
             append text [oscillator_held]
             append text ".include [file join $root spice nelif_top.sp]\n"
+        }
+        search {
+            append text ".include [file join $root spice nelif_osc.sp]\n"
+            append text [top_without_filter]
         }
         default {
             error "bench: unknown form \"$form\" of the top"
         }
     }
     return $text
+}
+
+# The biquad comes from signoff's netlist where the configuration lists it
+# (drawn and extracted, or its schematic under --schematic), else from its
+# schematic here.
+proc ::bench::biquad_include {} {
+    variable root
+    set channel [open [get netlist]]
+    set netlist [read $channel]
+    close $channel
+    if {[regexp -nocase {(?n)^\s*\.subckt\s+nelif_biquad\s} $netlist]} {
+        return ""
+    }
+    return ".include [file join $root spice nelif_biquad.sp]\n"
+}
+
+proc ::bench::top_without_filter {} {
+    set lines [subckt_lines [read_spice nelif_top] nelif_top]
+    set last [lindex $lines end-1]
+    if {![string equal -nocase [lindex $last 0] xfilter]} {
+        error "bench: the filter is not the last instance of nelif_top, so leaving it out would move the mismatch draws"
+    }
+    return [lines_text [drop_instance $lines xfilter nelif_biquad]]
 }
 
 proc ::bench::read_spice {name} {
@@ -273,10 +301,11 @@ proc ::bench::count_window {session start code} {
 }
 
 # The locked codes of the macro at this corner and sample, found on the
-# whole top with its inputs at rest.
+# oscillator with its bias and DAC. The filter loads vbn, vcas and vcm only
+# with gates and a buffered output, so it moves no count.
 proc ::bench::locked_codes {title} {
-    set deck [head $title whole]
-    append deck [supplies] [code_drivers 64] [macro] [source_ac] [limiter]
+    set deck [head $title search]
+    append deck [supplies] [code_drivers 64] [macro]
     set codes [dict get [search $deck [get dir]] codes]
     note "locked codes: $codes"
     return $codes

@@ -265,7 +265,7 @@ test netlist-1.2 {a continuation with nothing to continue is refused} -body {
 test netlist-2.1 {subcircuit found by name} -body {
     set lines [bench::subckt_lines $detector nelif_cmd]
     list [lindex $lines 0] [lindex $lines end] [llength $lines]
-} -result {{.subckt nelif_cmd outp outn vcm vbn vcas vdd vss} {.ends nelif_cmd} 17}
+} -result {{.subckt nelif_cmd outp outn vcm vbn vcas vdd vss} {.ends nelif_cmd} 14}
 
 test netlist-2.2 {a missing subcircuit is refused} -body {
     bench::subckt_lines $detector nelif_cmd2
@@ -282,28 +282,28 @@ test netlist-2.4 {a subcircuit without .ends is refused} -body {
 # The detector split as the bench does it
 proc split_detector {lines} {
     bench::split_net $lines feedback driven load \
-        {{xref 0} {xdiode 0} {xdiode 1} {xwfb 0}} {{xtrim1 1} {xtrim2 1}}
+        {{xref 0} {xdiode 0} {xdiode 1}} {{xtrim1 1} {xtrim2 1}}
 }
 
 test netlist-3.1 {feedback node split between the diode and the trim gates} -body {
     set lines [split_detector [bench::subckt_lines $detector nelif_cmd]]
     set found {}
     foreach words $lines {
-        if {[lindex $words 0] in {xref xdiode xtrim1 xtrim2 xwfb}} {
+        if {[lindex $words 0] in {xref xdiode xtrim1 xtrim2}} {
             lappend found [lrange $words 0 3]
         }
     }
     list $found [string first feedback [bench::lines_text $lines]]
-} -result {{{xref driven vcm tail} {xdiode driven driven vdd} {xtrim1 outp load vdd} {xtrim2 outn load vdd} {xwfb driven vss cparasitic}} -1}
+} -result {{{xref driven vcm tail} {xdiode driven driven vdd} {xtrim1 outp load vdd} {xtrim2 outn load vdd}} -1}
 
 test netlist-3.2 {a terminal on the net that is not listed is refused} -body {
     bench::split_net [bench::subckt_lines $detector nelif_cmd] feedback driven load \
-        {{xref 0} {xdiode 0} {xdiode 1}} {{xtrim1 1} {xtrim2 1}}
-} -returnCodes error -result {netlist: node 0 of xwfb is on feedback but on neither side of the split}
+        {{xdiode 0} {xdiode 1}} {{xtrim1 1} {xtrim2 1}}
+} -returnCodes error -result {netlist: node 0 of xref is on feedback but on neither side of the split}
 
 test netlist-3.3 {a listed terminal that is not on the net is refused} -body {
     bench::split_net [bench::subckt_lines $detector nelif_cmd] feedback driven load \
-        {{xref 0} {xdiode 0} {xdiode 1} {xwfb 0}} {{xtrim1 1} {xtrim2 1} {xbleed1 1}}
+        {{xref 0} {xdiode 0} {xdiode 1}} {{xtrim1 1} {xtrim2 1} {xbleed1 1}}
 } -returnCodes error -result {netlist: node 1 of xbleed1 is not on feedback}
 
 test netlist-3.4 {a pin cannot be split} -body {
