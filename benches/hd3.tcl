@@ -4,7 +4,7 @@ bench::setup
 set dir [bench::get dir]
 
 # TRIM SEARCH
-set codes [bench::locked_codes "hd3: trim search"]
+set codes [bench::locked_codes "hd3: trim search" none]
 set code [lindex $codes 0]
 
 # TONE

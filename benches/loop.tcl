@@ -82,7 +82,7 @@ bench::setup
 set dir [bench::get dir]
 
 # FORCED CODE
-set codes [bench::locked_codes "loop: trim search"]
+set codes [bench::locked_codes "loop: trim search" down]
 set forced [expr {max(0, [tcl::mathfunc::min {*}$codes] - 1)}]
 bench::note "forcing code $forced, one below the locked codes $codes"
 

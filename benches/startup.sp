@@ -44,11 +44,6 @@ clim_out_in out_in 0 50f
 clim_out_qp out_qp 0 50f
 clim_out_qn out_qn 0 50f
 
-* ngspice stopped on 'timestep too small' at iref near 8 us with the
-* project's reltol of 1e-4, in a comparator transition. A tighter reltol
-* carries the run through.
-.option reltol=5e-5
-
 .control
 save v(vdd) v(vcm) v(osc) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 + v(xmacro.xfilter.n1ip) v(xmacro.xfilter.n1in) v(xmacro.xfilter.n1qp) v(xmacro.xfilter.n1qn)

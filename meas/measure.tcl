@@ -438,9 +438,12 @@ proc ::meas::count_at {counts_name count_cmd code} {
 # each guess follows the log-linear secant through the nearest counts on
 # both sides of 128, and a bisection of the bracket takes over when a
 # guess has already been run.
-proc ::meas::search_locked {count_cmd {known {}}} {
+proc ::meas::search_locked {count_cmd {known {}} {widen both}} {
     if {[llength $count_cmd] == 0} {
         error "search_locked: empty count command"
+    }
+    if {$widen ni {both down none}} {
+        error "search_locked: widen must be both, down or none, not \"$widen\""
     }
     set counts [dict create]
     dict for {code count} $known {
@@ -496,14 +499,16 @@ proc ::meas::search_locked {count_cmd {known {}}} {
         count_at counts $count_cmd $guess
     }
 
-    # Widen to both neighbours of every code inside 127..129
+    # Widen to the neighbours of the codes inside 127..129: both sides for
+    # every locked code, down only for the lowest, or not at all where one
+    # locked code is all that is needed
     set inside {}
     dict for {code count} $counts {
         if {$count >= 127 && $count <= 129} {
             lappend inside $code
         }
     }
-    if {[llength $inside] > 0} {
+    if {[llength $inside] > 0 && $widen eq "both"} {
         set code [tcl::mathfunc::max {*}$inside]
         while {$code < 127} {
             incr code
@@ -512,6 +517,8 @@ proc ::meas::search_locked {count_cmd {known {}}} {
                 break
             }
         }
+    }
+    if {[llength $inside] > 0 && $widen ne "none"} {
         set code [tcl::mathfunc::min {*}$inside]
         while {$code > 0} {
             incr code -1

@@ -300,13 +300,14 @@ proc ::bench::count_window {session start code} {
     return $count
 }
 
-# The locked codes of the macro at this corner and sample, found on the
+# The locked codes of the macro at this corner and sample (see
+# meas::search_locked for widen), found on the
 # oscillator with its bias and DAC. The filter loads vbn, vcas and vcm only
 # with gates and a buffered output, so it moves no count.
-proc ::bench::locked_codes {title} {
+proc ::bench::locked_codes {title {widen both}} {
     set deck [head $title search]
     append deck [supplies] [code_drivers 64] [macro]
-    set codes [dict get [search $deck [get dir]] codes]
+    set codes [dict get [search $deck [get dir] $widen] codes]
     note "locked codes: $codes"
     return $codes
 }
@@ -330,11 +331,23 @@ proc ::bench::with_settings {what name settings command} {
     error "$what: the run failed with every numerical setting"
 }
 
+# The search starts where the corner locked in the last sign-off run, so
+# that a search usually needs the guess and its two neighbours. Mismatch
+# samples run at tt.
+proc ::bench::first_code {} {
+    set guesses {tt 64 ss_cold 64 ss_hot 64 ff_cold 64 ff_hot 64}
+    set corner [get corner]
+    if {[dict exists $guesses $corner]} {
+        return [dict get $guesses $corner]
+    }
+    return 64
+}
+
 # ngspice stops now and then with 'timestep too small' in the comparator's
 # regenerative transitions, at a time that moves with any numerical
 # setting. A failed search is run again in a new session with another
 # setting, and keeps the counts found so far.
-proc ::bench::search {deck dir} {
+proc ::bench::search {deck dir {widen both}} {
     set counts [dict create]
     set settings {{} {.option reltol=5e-5} {.option cshunt=1e-14} {.option reltol=2e-4}}
     set attempt 0
@@ -342,12 +355,13 @@ proc ::bench::search {deck dir} {
         set session [meas::spice_open $dir "$deck$setting\n" search[incr attempt]]
         try {
             if {[dict size $counts] == 0} {
-                dict set counts 64 [search_start $session 64]
+                set code [first_code]
+                dict set counts $code [search_start $session $code]
             } else {
                 set code [lindex [dict keys $counts] end]
                 search_start $session $code
             }
-            set result [meas::search_locked ::bench::count_at $counts]
+            set result [meas::search_locked ::bench::count_at $counts $widen]
             meas::spice_close $session
             return $result
         } trap {} {message} {

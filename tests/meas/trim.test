@@ -110,6 +110,24 @@ test search-1.8 {slow law, four codes up to 127} -body {
     search_check {70.0 + 0.46 * @code}
 } -result {{124 125 126 127} 1 0 1}
 
+test search-1.9 {widening down only finds the lowest locked code and its lower neighbour} -body {
+    set ::asked {}
+    set result [meas::search_locked [list law_count $rising] {} down]
+    set counts [dict get $result counts]
+    list [lindex [dict get $result codes] 0] [expr {[dict get $counts 57] < 127}] [dict exists $counts 61]
+} -result {58 1 0}
+
+test search-1.10 {no widening stops at the first locked code} -body {
+    set ::asked {}
+    set result [meas::search_locked [list law_count $rising] {} none]
+    set codes [dict get $result codes]
+    list [llength $codes] [expr {[lindex $codes 0] in {58 59 60}}] [dict exists [dict get $result counts] 57]
+} -result {1 1 0}
+
+test search-1.11 {no widening keeps a bracket with no code inside} -body {
+    dict get [meas::search_locked [list law_count {3.0 * @code + 0.5}] {} none] codes
+} -result {42 43}
+
 test search-2.1 {count command that returns text} -body {
     meas::search_locked [list apply {{code} {return "timestep too small"}}]
 } -returnCodes error -result {search_locked: count of code 64: "timestep too small" is not a number}
@@ -121,6 +139,10 @@ test search-2.2 {count command that fails} -body {
 test search-2.3 {empty command} -body {
     meas::search_locked {}
 } -returnCodes error -result {search_locked: empty count command}
+
+test search-2.4 {unknown widening} -body {
+    meas::search_locked [list law_count $rising] {} up
+} -returnCodes error -result {search_locked: widen must be both, down or none, not "up"}
 
 # LOCK TRACE
 
