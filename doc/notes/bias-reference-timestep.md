@@ -1,0 +1,22 @@
+# Time-step stops at the reference gate line
+
+## Failure
+
+Trim searches and whole-macro transients stopped with 'timestep too small, trouble with node iref' (19 of 30 trim searches in the CI run of the first cut). The stop came at a time that moved with any change of option, stop point, code or seed. A replay of one tt search outside signoff (code steps by `alter` at paused times, 20 Dec 2026) stopped at 18.05 us every time, while the same macro held at its final code ran to 22 us without a stop.
+
+## Cause
+
+The reference node iref holds the gates of every sink of nelif_bias, about 2,900 um2 of MOS gate and nothing else, fed by the ideal bench current. The node's convergence test failed down to a step of 1e-20 s, so the solver, not the circuit, gave up there: with only device charge on the node, its Newton updates did not settle once a comparator edge had cut the step. Runs outside signoff on 20 Dec 2026, each to 8 us or to the known stop:
+
+| Change | Case that stopped | Result |
+|---|---|---|
+| none | search replay at tt, seed-3 sample, nominal oscillator deck | stops at 18.05, 4.2 and 5.4 us |
+| abstol 1e-10 | nominal whole macro | now stops at 6.3 us |
+| 10 kOhm between the reference pair and the mirror gates | search replay | stops at 8.05 us, still at iref |
+| upper self-cascode fingers 4 um by 1 um | seed-3 sample, nominal oscillator deck; six samples of the oscillator deck at code 68 | the two run through, but two of the six samples stop |
+| 10 pF MIM from iref to ground | search replay, seed-3 sample, nominal oscillator deck | all run through |
+| chgtol 1e-12 | seed-3 sample | runs through, but loosens every small node |
+
+## Fix
+
+A 10 pF MIM (80 um by 80 um) from iref to ground in nelif_bias. Its linear charge sets the node's Jacobian where the device charge alone did not converge, and it filters the reference as a decoupling capacitor would. The mirror keeps its long self-cascode fingers and their output resistance. The same six samples ran 12 us each with no stop, as they also did without the MIM, so they show no more than that the MIM does no harm. The tt search and the start-up bench at ss_cold (without its earlier tighter reltol) ran through in signoff. The searches keep their restart with another setting, which the CI run shows unused or not.

@@ -1,0 +1,26 @@
+# Slow transients with the logic in d_cosim
+
+## Failure
+
+The loop bench's whole-macro transient ran at 20 to 26 s per simulated microsecond in the CI run of the first cut, about twice the rate of the same macro without the logic, and took 25 to 70 minutes a corner.
+
+## Cause
+
+Runs of the loop deck to 4 or 6 us at tt outside signoff (20 Dec 2026), with `rusage all`:
+
+| Deck | Accepted time points | Newton iterations |
+|---|---|---|
+| code from plain sources, no logic (6 us) | 2,160 | 12,275 |
+| tune_ctrl in d_cosim (6 us) | 4,218 | 20,669 |
+| d_cosim present, its outputs unused, no clock and no oscillator events (4 us) | 1,766 | 8,324 |
+| output bridges alone, driven from ground (4 us) | 1,720 | |
+| no logic, `.option trtol=1` (4 us) | 1,783 | 8,270 |
+| no logic (4 us) | 1,044 | 5,312 |
+
+The events themselves cost little. Any XSPICE digital instance sets the truncation tolerance trtol to 1 instead of the default 7, and `.option trtol=7` in the deck does not undo it. The time points double wherever the oscillator runs.
+
+## Fix
+
+The start-up file of every session sets the ngspice variable xtrtol to 7, which XSPICE then uses for trtol. The whole d_cosim deck took 1,111 time points and 6,128 iterations over 4 us, as the macro without the logic does. The analog-only runs already used 7, so their accuracy is unchanged.
+
+reltol 1e-3 was tried as well and rejected: it shortened the oscillator's period by 4% (241.2 against 251.5 ns at code 68, tt), more than the count's dead band.
