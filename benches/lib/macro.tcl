@@ -256,7 +256,7 @@ proc ::bench::count_at {code} {
     variable search
     set session [dict get $search session]
     set time [dict get $search time]
-    set settle [expr {abs($code - [dict get $search code]) > 8 ? 2.5e-6 : 1.5e-6}]
+    set settle [expr {abs($code - [dict get $search code]) > 8 ? 2e-6 : 1e-6}]
     set commands {}
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend commands "alter vbit$bit dc = [expr {(($code >> $bit) & 1) * [get vddd]}]"
