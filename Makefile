@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: logic-build
 
 include scripts/logic.mk
+include scripts/layout.mk
 
 # The loop bench at the typical corner: the macro forced one code below lock,
 # released, then the wanted and the image tone.

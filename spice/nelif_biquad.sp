@@ -31,14 +31,17 @@ xcmdq out_qp out_qn vcm vbn vcas vdd vss nelif_cmd
 * differentially. The grounded part gives the node-2 detector loop its
 * dominant pole (below 45 degrees of margin without it) and is repeated at
 * node 1, so that both nodes keep the same gm/C.
-xc1ia n1ip n1in cap_cmim w=35.68u l=35.68u
-xc1ib n1in n1ip cap_cmim w=35.68u l=35.68u
-xc2ia out_ip out_in cap_cmim w=35.68u l=35.68u
-xc2ib out_in out_ip cap_cmim w=35.68u l=35.68u
-xc1qa n1qp n1qn cap_cmim w=35.68u l=35.68u
-xc1qb n1qn n1qp cap_cmim w=35.68u l=35.68u
-xc2qa out_qp out_qn cap_cmim w=35.68u l=35.68u
-xc2qb out_qn out_qp cap_cmim w=35.68u l=35.68u
+* The floating halves are drawn as two units each, interleaved ABBA: 25.215 um
+* squares give 957.7 fF a unit with the kit's area and edge terms, 1915.4 fF
+* a pair against 1915.3 fF for one 35.68 um square.
+xc1ia n1ip n1in cap_cmim w=25.215u l=25.215u m=2
+xc1ib n1in n1ip cap_cmim w=25.215u l=25.215u m=2
+xc2ia out_ip out_in cap_cmim w=25.215u l=25.215u m=2
+xc2ib out_in out_ip cap_cmim w=25.215u l=25.215u m=2
+xc1qa n1qp n1qn cap_cmim w=25.215u l=25.215u m=2
+xc1qb n1qn n1qp cap_cmim w=25.215u l=25.215u m=2
+xc2qa out_qp out_qn cap_cmim w=25.215u l=25.215u m=2
+xc2qb out_qn out_qp cap_cmim w=25.215u l=25.215u m=2
 xg1ip n1ip vss cap_cmim w=25.8u l=25.8u
 xg1in n1in vss cap_cmim w=25.8u l=25.8u
 xg2ip out_ip vss cap_cmim w=25.8u l=25.8u

@@ -1,0 +1,24 @@
+LAYOUT_BUILD := build/layout
+LAYOUT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SOURCES := $(wildcard layout/*.tcl) spice/nelif_biquad.sp spice/nelif_ota.sp \
+                  spice/nelif_cmd.sp spice/nelif_cmload.sp
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_BUILD)/nelif_biquad.gds
+
+$(LAYOUT_BUILD):
+	mkdir -p $@
+
+# Magic leaves the resistors' EXTBlock and nSD out of its GDS, so they are
+# added in a second step.
+$(LAYOUT_BUILD)/nelif_biquad.raw.gds: $(LAYOUT_SOURCES) | $(LAYOUT_BUILD)
+	NELIF_GDS=$@ magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/nelif_biquad.tcl \
+	  > $(LAYOUT_BUILD)/magic.log 2>&1 || { tail -20 $(LAYOUT_BUILD)/magic.log; exit 1; }
+	@grep -q '^wrote ' $(LAYOUT_BUILD)/magic.log || { tail -20 $(LAYOUT_BUILD)/magic.log; exit 1; }
+
+$(LAYOUT_BUILD)/nelif_biquad.gds: $(LAYOUT_BUILD)/nelif_biquad.raw.gds layout/resistor_layers.py
+	$(PYTHON_EXE) layout/resistor_layers.py $< $@
+
+layout-png: $(LAYOUT_BUILD)/nelif_biquad.gds
+	klayout -zz -rd gds=$< -rd png=doc/layout.png -r doc/layout_png.py
