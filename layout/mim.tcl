@@ -49,8 +49,8 @@ proc core::mim_block {rows} {
         foreach unit $row {
             lassign $unit size topnet bottomnet
             set cx [expr {0.5 + ($c + 0.5) * $unitpitch}]
-            set xbottom [expr {$cx - 10 + 4 * $r}]
-            set xtop [expr {$cx - 7 + 4 * $r}]
+            set xbottom [expr {$cx - 11 + 6 * $r}]
+            set xtop [expr {$cx - 8 + 6 * $r}]
             foreach terminal [mim_unit $size $topnet $bottomnet $cx $ypt $xbottom $xtop] {
                 lassign $terminal net x y
                 rect metal4 [expr {$x - $spine / 2}] [expr {$y - 0.2}] [expr {$x + $spine / 2}] $height

@@ -83,32 +83,34 @@ proc core::mos_shape {model wf l nf} {
     set fingerpitch [expr {$l + 0.38}]
     if {$model eq "sg13_lv_pmos"} {
         set halfwidth [expr {$nf * $fingerpitch / 2.0 + 0.97}]
-        set halfheight [expr {$wf / 2.0 + 0.955}]
+        set halfheight [expr {$wf / 2.0 + 1.05}]
     } else {
         set halfwidth [expr {$nf * $fingerpitch / 2.0 + 0.69}]
-        set halfheight [expr {$wf / 2.0 + 0.675}]
+        set halfheight [expr {$wf / 2.0 + 0.77}]
     }
     return [list $halfwidth $halfheight $fingerpitch]
 }
 
 # A MOS unit of nf fingers at (cx, cy). Strips alternate drain and source
-# from the left; one gate contact serves the joined gate bar.
+# from the left; one via on the top gate bar serves all fingers. The bottom
+# gate contacts are drawn too: without them the implant edge of the guard
+# ring comes within 0.3 um of the gate (pSD.i, pSD.j).
 proc core::mos {model wf l nf nets cx cy} {
     lassign $nets drain gate source bulk
     lassign [mos_shape $model $wf $l $nf] halfwidth halfheight fingerpitch
-    set cell [generate $model [list w $wf l $l nf $nf m 1 guard 1 topc 1 botc 0 \
+    set cell [generate $model [list w $wf l $l nf $nf m 1 guard 1 topc 1 botc 1 \
         conn_gates 1 viasrc 0 viadrn 0 viagate 0 full_metal 1]]
     place $cell $cx $cy
 
     set first [expr {$cx - $nf * $fingerpitch / 2.0}]
-    set ysd [expr {$cy - 0.095}]
+    set ysd $cy
     set terminals {}
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 == 0 ? $drain : $source}]
         lappend terminals [list $net [expr {$first + $k * $fingerpitch}] $ysd strip]
     }
     lappend terminals [list $gate [expr {$first + $fingerpitch / 2.0}] \
-        [expr {$cy + $wf / 2.0 + 0.125}] gate]
+        [expr {$cy + $wf / 2.0 + 0.22}] gate]
     lappend terminals [list $bulk [expr {$first - 0.51}] $ysd ring]
     return $terminals
 }
