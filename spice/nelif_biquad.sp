@@ -50,19 +50,4 @@ xg1qp n1qp vss cap_cmim w=25.8u l=25.8u
 xg1qn n1qn vss cap_cmim w=25.8u l=25.8u
 xg2qp out_qp vss cap_cmim w=25.8u l=25.8u
 xg2qn out_qn vss cap_cmim w=25.8u l=25.8u
-
-* WIRE LOADS
-* Bottom plates and routes between the OTAs of each node (25 fF), and the
-* OTAs' own output wiring (2 fF an OTA and 0.5 fF a finger): 41 fingers of
-* four OTAs at node 1, 24 of two at node 2. The cells inside the core carry
-* no estimate of their own, since the drawn core replaces all of them.
-xw1ip n1ip vss cparasitic c=54f
-xw1in n1in vss cparasitic c=54f
-xw2ip out_ip vss cparasitic c=41f
-xw2in out_in vss cparasitic c=41f
-xw1qp n1qp vss cparasitic c=54f
-xw1qn n1qn vss cparasitic c=54f
-xw2qp out_qp vss cparasitic c=41f
-xw2qn out_qn vss cparasitic c=41f
-xwvbn vbn vss cparasitic c=100f
 .ends nelif_biquad
