@@ -22,16 +22,20 @@ foreach name {nelif_ota nelif_cmd nelif_cmload nelif_biquad} {
 }
 
 # TIERS OF EACH CELL
-# Bottom tier first, items left to right. A pair in braces is drawn as single
-# fingers in ABBA order around a common centroid.
+# Far from the channel first, items left to right; each tier is wrapped into
+# rows of the block's width. A pair in braces is drawn as four groups of
+# fingers, ABBA, around a common centroid.
 set plans {
     nelif_ota {
-        {xreptail xtail1 xdeg xtail2}
-        {xcas1 xrep1 {xin1 xin2} xrep2 xcas2 xrepcas}
+        {xdeg}
+        {xtail1 xreptail xtail2}
+        {xrep1 xrepcas xrep2}
+        {xcas1 {xin1 xin2} xcas2}
         {xload1 xrepload xload2}
     }
     nelif_cmd {
-        {xsense1 xtail xbleed1 xbleed2 xsense2}
+        {xsense1 xsense2}
+        {xbleed1 xtail xbleed2}
         {xbleedcas1 {xdetect xref} xbleedcas2}
         {xtrim1 xdiode xtrim2}
     }
@@ -39,25 +43,41 @@ set plans {
         {xload1 xload2}
     }
 }
+set blockwidth 40.0
 
 # ROWS OF THE CORE
 # I is drawn flipped above the shared channel, Q below it, block for block.
+# The capacitors sit in the middle, next to the OTAs with the most fingers.
 # Cap rows name the capacitor instances unit by unit, the row next to the
-# channel first.
+# channel first: each node's two floating pairs and two grounded units form
+# a common-centroid square of two rows.
 set rows {
-    i {xgm1i xgmqi xgm2i xgm3i xgx1i xgx2i xcmli xcmdi caps_i}
-    q {xgm1q xgmqq xgm2q xgm3q xgx1q xgx2q xcmlq xcmdq caps_q}
+    i {xgm1i xgmqi xgx1i caps_i xgx2i xgm2i xgm3i xcmli xcmdi}
+    q {xgm1q xgmqq xgx1q caps_q xgx2q xgm2q xgm3q xcmlq xcmdq}
 }
 set capblocks {
     caps_i {
-        {xg1ip xc1ia xc1ib xc1ib xc1ia xg1in}
-        {xg2ip xc2ia xc2ib xc2ib xc2ia xg2in}
+        {xg1ip xc1ia xc1ib}
+        {xc1ib xc1ia xg1in}
+        {xg2ip xc2ia xc2ib}
+        {xc2ib xc2ia xg2in}
     }
     caps_q {
-        {xg1qp xc1qa xc1qb xc1qb xc1qa xg1qn}
-        {xg2qp xc2qa xc2qb xc2qb xc2qa xg2qn}
+        {xg1qp xc1qa xc1qb}
+        {xc1qb xc1qa xg1qn}
+        {xg2qp xc2qa xc2qb}
+        {xc2qb xc2qa xg2qn}
     }
 }
+
+# Global tracks from the bottom: Q nets next to the Q row, the supplies
+# between the branches, I nets next to the I row.
+set channel {
+    n1qp n1qn out_qp out_qn in_qp in_qn
+    vss vcm vbn vcas vdd
+    in_ip in_in out_ip out_in n1ip n1in
+}
+set channelpitch 1.2
 
 # Resistors longer than this are drawn as segments in series
 set longest 125.0
@@ -104,15 +124,16 @@ proc interleaved {first second} {
     if {$kind ne "mos" || $model ne $model2 || $wf != $wf2 || $l != $l2 || $ng != $ng2} {
         error "an interleaved pair must be two equal MOS devices"
     }
-    set items {}
-    for {set k 0} {$k < 2 * $ng} {incr k} {
-        if {$k % 4 == 0 || $k % 4 == 3} {
-            lappend items [list mos $model $wf $l 1 $nodes]
-        } else {
-            lappend items [list mos $model $wf $l 1 $nodes2]
-        }
+    if {$ng < 2} {
+        error "an interleaved pair needs two fingers a side"
     }
-    return $items
+    set outer [expr {($ng + 1) / 2}]
+    set inner [expr {$ng / 2}]
+    return [list \
+        [list mos $model $wf $l $outer $nodes] \
+        [list mos $model $wf $l $inner $nodes2] \
+        [list mos $model $wf $l $outer $nodes2] \
+        [list mos $model $wf $l $inner $nodes]]
 }
 
 proc cell_tiers {cell scope} {
@@ -218,8 +239,9 @@ proc block_draw {plan} {
         lassign [core::mim_block [lindex $plan 1]] width height portx
         return [list $width $height $portx]
     }
+    global blockwidth
     lassign $plan kind tiers ports map
-    lassign [core::block $tiers $ports] width height localx
+    lassign [core::block $tiers $ports $blockwidth] width height localx
     set portx [dict create]
     dict for {port x} $localx {
         dict lappend portx [dict get $map $port] $x
@@ -230,42 +252,82 @@ proc block_draw {plan} {
 # DRAWING
 load $core::top
 set plans_of [dict create]
+set ports_of [dict create]
 set sizes [dict create]
 set core::dry 1
 dict for {branch names} $rows {
     foreach name $names {
         set plan [block_plan $name]
         dict set plans_of $name $plan
-        dict set sizes $name [lrange [block_draw $plan] 0 1]
+        lassign [block_draw $plan] width height portx
+        dict set sizes $name [list $width $height]
+        dict set ports_of $name $portx
     }
 }
 
 set globalnets {}
-foreach net $biquadports {
+foreach net $channel {
+    if {![dict exists $uses $net] || ![global_net $net]} {
+        error "channel net $net is not a net between blocks"
+    }
     lappend globalnets $net
 }
 dict for {net count} $uses {
-    if {[global_net $net] && $net ni $globalnets} {lappend globalnets $net}
+    if {[global_net $net] && $net ni $globalnets} {
+        error "net $net between blocks has no channel track"
+    }
 }
 set chanbottom 0.0
 set trackstart 2.0
 set tracky [dict create]
 set j 0
 foreach net $globalnets {
-    dict set tracky $net [expr {$chanbottom + $trackstart + $j * $core::pitch}]
+    dict set tracky $net [expr {$chanbottom + $trackstart + $j * $channelpitch}]
     incr j
 }
-set chantop [expr {$chanbottom + 2 * $trackstart + ($j - 1) * $core::pitch}]
+set chantop [expr {$chanbottom + 2 * $trackstart + ($j - 1) * $channelpitch}]
 
 set core::dry 0
 set spans [dict create]
-# Q is moved by half a spine pitch, so that a spine entering the channel from
-# one side never overlaps its mirror image entering from the other.
+# Block places. A Q block is moved by half a spine pitch where one of its
+# spines would run into the channel beside its mirror image on another net
+# (the cross-coupled inputs): I spines come down from the top to their track,
+# Q spines up from the bottom, and the two would overlap.
+proc spines_clash {iports qports} {
+    global tracky
+    dict for {inet ixs} $iports {
+        dict for {qnet qxs} $qports {
+            if {$inet eq $qnet} continue
+            if {[dict get $tracky $qnet] < [dict get $tracky $inet]} continue
+            foreach ix $ixs {
+                foreach qx $qxs {
+                    if {abs($ix - $qx) < 0.5} {return 1}
+                }
+            }
+        }
+    }
+    return 0
+}
 set gap 3.0
+set placex [dict create]
+set x 0.0
+foreach iname [dict get $rows i] qname [dict get $rows q] {
+    if {[dict get $sizes $iname] ne [dict get $sizes $qname]} {
+        error "blocks $iname and $qname differ, so I and Q are no mirror images"
+    }
+    dict set placex $iname $x
+    set shift 0.0
+    if {[spines_clash [dict get $ports_of $iname] [dict get $ports_of $qname]]} {
+        set shift [expr {$core::spinepitch / 2}]
+    }
+    dict set placex $qname [expr {$x + $shift}]
+    set x [expr {$x + [lindex [dict get $sizes $iname] 0] + $gap}]
+}
+
 dict for {branch names} $rows {
-    set x [expr {$branch eq "i" ? 0.0 : $core::spinepitch / 2}]
     foreach name $names {
         lassign [dict get $sizes $name] width height
+        set x [dict get $placex $name]
         set core::ox $x
         if {$branch eq "i"} {
             set core::sy -1
@@ -293,7 +355,6 @@ dict for {branch names} $rows {
                 dict lappend spans $net $gx
             }
         }
-        set x [expr {$x + $width + $gap}]
     }
 }
 

@@ -230,10 +230,56 @@ proc core::terminal_via {kind x y} {
     }
 }
 
+proc core::split {item width} {
+    lassign $item kind model wf l nf nets
+    if {$kind ne "mos"} {
+        return [list $item]
+    }
+    lassign [item_size $item] halfwidth
+    set parts [expr {min($nf, int(ceil(2 * $halfwidth / $width)))}]
+    set pieces {}
+    for {set part 0} {$part < $parts} {incr part} {
+        set fingers [expr {($nf * ($part + 1)) / $parts - ($nf * $part) / $parts}]
+        lappend pieces [list mos $model $wf $l $fingers $nets]
+    }
+    return $pieces
+}
+
+# Each tier's items are wrapped into rows no wider than width, so that a
+# block stays narrow along the channel it feeds. A MOS wider than the row is
+# drawn as parallel parts.
+proc core::wrap {tiers width} {
+    set rows {}
+    foreach tier $tiers {
+        set row {}
+        set used 0
+        set pieces {}
+        foreach item $tier {
+            lappend pieces {*}[split $item $width]
+        }
+        foreach item $pieces {
+            lassign [item_size $item] halfwidth halfheight gap
+            set size [expr {2 * $halfwidth + $gap}]
+            if {[llength $row] > 0 && $used + $size > $width} {
+                lappend rows $row
+                set row {}
+                set used 0
+            }
+            lappend row $item
+            set used [expr {$used + $size}]
+        }
+        if {[llength $row] > 0} {lappend rows $row}
+    }
+    return $rows
+}
+
 # BLOCK
 # tiers: list of item lists, bottom first. ports: nets that leave the block.
 # Returns width, height and the spine x of every port.
-proc core::block {tiers ports} {
+proc core::block {tiers ports {width 0}} {
+    if {$width > 0} {
+        set tiers [wrap $tiers $width]
+    }
     variable stub
     variable track
     variable pitch
