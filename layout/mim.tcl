@@ -1,12 +1,13 @@
 # CAPACITOR ARRAYS
-# Rows of unit MIMs, the first row next to the channel above the block. Each
+# Two rows of unit MIMs, the first next to the channel above the block. Each
 # unit takes its bottom plate down from a Metal5 tab and its top plate from a
 # TopMetal1 tab onto a Metal5 island, both onto Metal4 lines that rise to the
-# block's top. Units in farther rows use other line slots, so their lines pass
-# under the nearer units without a via.
+# block's top. Lines of the far row turn into a lane left of their column, so
+# that no line runs under another unit's plates.
 
 namespace eval core {
-    variable unitpitch 28.5
+    variable unitpitch 30.0
+    variable lane 3.0
     variable rowpitch 32.0
 }
 
@@ -25,11 +26,15 @@ proc core::mim_unit {size topnet bottomnet cx ypt xbottom xtop} {
     return [list [list $topnet $xtop [expr {$ypt + 2.4}]] [list $bottomnet $xbottom [expr {$ypt + 0.6}]]]
 }
 
-# rows: list of rows, each a list of {size topnet bottomnet}
+# rows: one or two rows, each a list of {size topnet bottomnet}
 proc core::mim_block {rows} {
     variable unitpitch
+    variable lane
     variable rowpitch
     variable spine
+    if {[llength $rows] > 2} {
+        error "a capacitor array has at most two rows"
+    }
     set largest 0
     set columns 0
     foreach row $rows {
@@ -39,7 +44,7 @@ proc core::mim_block {rows} {
         }
     }
     set height [expr {4.5 + ([llength $rows] - 1) * $rowpitch + $largest + 1.2 + 1.0}]
-    set width [expr {$columns * $unitpitch + 1.0}]
+    set width [expr {$columns * $unitpitch + $lane}]
 
     set portx [dict create]
     set r 0
@@ -48,11 +53,15 @@ proc core::mim_block {rows} {
         set c 0
         foreach unit $row {
             lassign $unit size topnet bottomnet
-            set cx [expr {0.5 + ($c + 0.5) * $unitpitch}]
-            set xbottom [expr {$cx - 11 + 6 * $r}]
-            set xtop [expr {$cx - 8 + 6 * $r}]
-            foreach terminal [mim_unit $size $topnet $bottomnet $cx $ypt $xbottom $xtop] {
+            set cx [expr {$lane + ($c + 0.5) * $unitpitch}]
+            set terminals [mim_unit $size $topnet $bottomnet $cx $ypt [expr {$cx - 11}] [expr {$cx - 8}]]
+            set lanex [list [expr {$cx - $unitpitch / 2 - 1.0}] [expr {$cx - $unitpitch / 2 - 2.0}]]
+            foreach terminal $terminals x_lane $lanex {
                 lassign $terminal net x y
+                if {$r > 0} {
+                    rect metal4 $x_lane [expr {$y - $spine / 2}] [expr {$x + 0.2}] [expr {$y + $spine / 2}]
+                    set x $x_lane
+                }
                 rect metal4 [expr {$x - $spine / 2}] [expr {$y - 0.2}] [expr {$x + $spine / 2}] $height
                 dict lappend portx $net $x
             }

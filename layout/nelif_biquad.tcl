@@ -50,23 +50,19 @@ set blockwidth 40.0
 # The capacitors sit in the middle, next to the OTAs with the most fingers.
 # Cap rows name the capacitor instances unit by unit, the row next to the
 # channel first: each node's two floating pairs and two grounded units form
-# a common-centroid square of two rows.
+# a common-centroid block of two rows and three columns.
 set rows {
     i {xgm1i xgmqi xgx1i caps_i xgx2i xgm2i xgm3i xcmli xcmdi}
     q {xgm1q xgmqq xgx1q caps_q xgx2q xgm2q xgm3q xcmlq xcmdq}
 }
 set capblocks {
     caps_i {
-        {xg1ip xc1ia xc1ib}
-        {xc1ib xc1ia xg1in}
-        {xg2ip xc2ia xc2ib}
-        {xc2ib xc2ia xg2in}
+        {xg1ip xc1ia xc1ib xg2ip xc2ia xc2ib}
+        {xc1ib xc1ia xg1in xc2ib xc2ia xg2in}
     }
     caps_q {
-        {xg1qp xc1qa xc1qb}
-        {xc1qb xc1qa xg1qn}
-        {xg2qp xc2qa xc2qb}
-        {xc2qb xc2qa xg2qn}
+        {xg1qp xc1qa xc1qb xg2qp xc2qa xc2qb}
+        {xc1qb xc1qa xg1qn xc2qb xc2qa xg2qn}
     }
 }
 
