@@ -1,5 +1,11 @@
 * nelif drawn core: image rejection of the extracted biquad at a fixed tail bias
 
+* The bias cells are the bench's fixture, not part of the block under test
+.include spice/nelif_bias.sp
+.include spice/nelif_dac.sp
+.include spice/nelif_vcm.sp
+.include spice/nelif_casbias.sp
+
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 dc {vdd}
 vlogic vddd 0 dc {vddd}
