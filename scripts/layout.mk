@@ -5,6 +5,10 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl) spice/nelif_biquad.sp spice/nelif_ota
 
 .PHONY: layout layout-png
 
+# The macro benches and the core's sign-off read the drawn core, so every
+# build makes it.
+all: layout
+
 layout: $(LAYOUT_BUILD)/nelif_biquad.gds
 
 $(LAYOUT_BUILD):

@@ -21,12 +21,12 @@ Inside a block, devices stand in rows 40 um wide. Every drain and source strip, 
 
 | Command | Result |
 |---|---|
-| `make layout` | `build/layout/nelif_biquad.gds` |
+| `make layout` (part of `make all`) | `build/layout/nelif_biquad.gds` |
 | `make layout-png` | `doc/layout.png` from that GDS |
 | `signoff extract signoff/nelif_core.toml nelif_biquad` | LVS and `build/extracted/nelif_biquad.spice` |
 | `signoff run signoff/nelif_core.toml` | DRC, LVS, extraction, the core bench at every corner and the planted layout fault |
 
-The core bench (`benches/core.sp`) simulates the extracted biquad alone, biased by the project's bias, DAC (code 60), vcm and cascode cells, with the macro benches' quadrature source and limiter load. It prints the image rejection at +2.00 MHz, the worse of I and Q, from one AC point for the wanted and one for the image phase.
+The core bench (`benches/core.sp`) simulates the extracted biquad alone, biased by the project's bias, DAC (code 60), vcm and cascode cells, with the macro benches' quadrature source and limiter load. The bias cells are the deck's own fixture, included from their schematics, so the row judges the drawn core alone. It prints the image rejection at +2.00 MHz, the worse of I and Q, from one AC point for the wanted and one for the image phase.
 
 ## Results
 
@@ -48,7 +48,7 @@ Extracted wiring capacitance of the integrating nodes, beyond the MIMs and the d
 
 The rest of each total couples to the supplies, vcas and the neighbouring nodes. The schematic's estimate was 54 fF at node 1 and 41 fF at node 2, so the drawn nodes carry five to six times as much; see the note on node capacitance.
 
-Image rejection of the core bench at code 60 (signoff sim, 20 Dec 2026):
+Image rejection of the core bench at code 60 (signoff sim at each corner, 20 Dec 2026; the full `signoff run` of the same day gave the same five values and passed):
 
 | Corner | I | Q | image_rejection_db |
 |---|---|---|---|
