@@ -67,11 +67,12 @@ set capblocks {
 }
 
 # Global tracks from the bottom: Q nets next to the Q row, the supplies
-# between the branches, I nets next to the I row.
+# between the branches, I nets next to the I row. A vss shield on the far
+# side of every pair gives its + and - tracks the same neighbours.
 set channel {
-    n1qp n1qn out_qp out_qn in_qp in_qn
+    shield n1qp n1qn shield out_qp out_qn shield in_qp in_qn shield
     vss vcm vbn vcas vdd
-    in_ip in_in out_ip out_in n1ip n1in
+    shield in_ip in_in shield out_ip out_in shield n1ip n1in shield
 }
 set channelpitch 1.2
 
@@ -263,6 +264,7 @@ dict for {branch names} $rows {
 
 set globalnets {}
 foreach net $channel {
+    if {$net eq "shield"} continue
     if {![dict exists $uses $net] || ![global_net $net]} {
         error "channel net $net is not a net between blocks"
     }
@@ -276,9 +278,15 @@ dict for {net count} $uses {
 set chanbottom 0.0
 set trackstart 2.0
 set tracky [dict create]
+set shieldy {}
 set j 0
-foreach net $globalnets {
-    dict set tracky $net [expr {$chanbottom + $trackstart + $j * $channelpitch}]
+foreach net $channel {
+    set y [expr {$chanbottom + $trackstart + $j * $channelpitch}]
+    if {$net eq "shield"} {
+        lappend shieldy $y
+    } else {
+        dict set tracky $net $y
+    }
     incr j
 }
 set chantop [expr {$chanbottom + 2 * $trackstart + ($j - 1) * $channelpitch}]
@@ -354,8 +362,15 @@ dict for {branch names} $rows {
     }
 }
 
-# Channel tracks and port labels
-set index 1
+# Channel tracks, shields and port labels
+# The shields and the vss track run the whole channel and meet Metal4
+# straps at both ends.
+set allx {}
+dict for {net xs} $spans {
+    lappend allx {*}$xs
+}
+set left [expr {[tcl::mathfunc::min {*}$allx] - 2.0}]
+set right [expr {[tcl::mathfunc::max {*}$allx] + 2.0}]
 dict for {net y} $tracky {
     if {![dict exists $spans $net]} {
         error "net $net reaches no block"
@@ -363,8 +378,24 @@ dict for {net y} $tracky {
     set xs [dict get $spans $net]
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
+    if {$net eq "vss"} {
+        set x1 [expr {$left - 0.4}]
+        set x2 [expr {$right + 0.4}]
+    }
     core::rect metal3 $x1 [expr {$y - $core::track / 2}] $x2 [expr {$y + $core::track / 2}]
 }
+set strapy [concat $shieldy [list [dict get $tracky vss]]]
+foreach y $shieldy {
+    core::rect metal3 [expr {$left - 0.4}] [expr {$y - $core::track / 2}] [expr {$right + 0.4}] [expr {$y + $core::track / 2}]
+}
+foreach x [list $left $right] {
+    core::rect metal4 [expr {$x - $core::spine / 2}] [expr {[tcl::mathfunc::min {*}$strapy] - 0.2}] \
+        [expr {$x + $core::spine / 2}] [expr {[tcl::mathfunc::max {*}$strapy] + 0.2}]
+    foreach y $strapy {
+        core::square via3 $x $y 0.1
+    }
+}
+set index 1
 foreach net $biquadports {
     set y [dict get $tracky $net]
     set x1 [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 0.4}]
