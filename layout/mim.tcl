@@ -1,10 +1,3 @@
-# CAPACITOR ARRAYS
-# Two rows of unit MIMs, the first next to the channel above the block. Each
-# unit takes its bottom plate down from a Metal5 tab and its top plate from a
-# TopMetal1 tab onto a Metal5 island, both onto Metal4 lines that rise to the
-# block's top. Lines of the far row turn into a lane left of their column, so
-# that no line runs under another unit's plates.
-
 namespace eval core {
     variable unitpitch 30.0
     variable lane 3.0
@@ -26,7 +19,13 @@ proc core::mim_unit {size topnet bottomnet cx ypt xbottom xtop} {
     return [list [list $topnet $xtop [expr {$ypt + 2.4}]] [list $bottomnet $xbottom [expr {$ypt + 0.6}]]]
 }
 
-# rows: one or two rows, each a list of {size topnet bottomnet}
+# CAPACITOR ARRAYS
+# Two rows of unit MIMs, the first next to the channel above the block. Each
+# unit takes its bottom plate down from a Metal5 tab and its top plate from a
+# TopMetal1 tab onto a Metal5 island, both onto Metal4 lines that rise to the
+# block's top. Lines of the far row turn into a lane left of their column, so
+# that no line runs under another unit's plates.
+# rows: each a list of {size topnet bottomnet}
 proc core::mim_block {rows} {
     variable unitpitch
     variable lane

@@ -1,7 +1,3 @@
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/nelif_biquad.tcl
-# Writes the GDS named by NELIF_GDS (default build/layout/nelif_biquad.raw.gds).
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 namespace eval netlist {}
@@ -9,6 +5,7 @@ source $here/netlist.tcl
 source $here/rows.tcl
 source $here/mim.tcl
 
+# make layout names the output
 if {[info exists env(NELIF_GDS)]} {
     set output $env(NELIF_GDS)
 } else {
@@ -16,6 +13,8 @@ if {[info exists env(NELIF_GDS)]} {
 }
 
 # NETLISTS
+# Sizes, finger counts and connections are read from the schematics, so a
+# changed cell is drawn by the next build.
 set subckts [dict create]
 foreach name {nelif_ota nelif_cmd nelif_cmload nelif_biquad} {
     set subckts [dict merge $subckts [netlist::parse $root/spice/$name.sp]]

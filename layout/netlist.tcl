@@ -1,7 +1,4 @@
-# SPICE READING
-# Subcircuits are read from the project's own netlists, so that a size changed
-# there is drawn at the next build. Continuation lines and comments are dropped.
-
+# Continuation lines are joined, comments dropped
 proc netlist::parse {path} {
     if {[catch {open $path} channel]} {
         error "cannot read netlist $path"

@@ -1,12 +1,3 @@
-"""Add the resistor layers that Magic leaves out of its GDS.
-
-Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, which the
-kit's decks and Magic's own GDS reader need to tell the two apart. Both are
-drawn over the salicide block of every resistor cell that the generators made.
-
-Usage: resistor_layers.py RAW.gds OUT.gds
-"""
-
 import sys
 
 import klayout.db as db
@@ -16,6 +7,9 @@ EXTBLOCK = (111, 0)
 NSD = (7, 0)
 
 
+# Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, which the
+# kit's decks and Magic's own GDS reader need to tell the two apart. Both are
+# drawn over the salicide block of every resistor cell that the generators made.
 def main(raw_path, out_path):
     layout = db.Layout()
     layout.read(raw_path)

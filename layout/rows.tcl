@@ -1,10 +1,3 @@
-# BLOCKS OF DEVICE ROWS
-# A block is a stack of tiers. Each tier is a row of generated devices with a
-# channel above it: every terminal rises on its own Metal2 stub to a Metal3
-# track of its net. Nets that reach more than one channel, and the block's
-# ports, run on Metal4 spines at the block's left edge. Coordinates are block
-# coordinates in um; the block transform maps them into the top cell.
-
 namespace eval core {
     variable dry 1
     variable ox 0.0
@@ -274,8 +267,11 @@ proc core::wrap {tiers width} {
 }
 
 # BLOCK
-# tiers: list of item lists, bottom first. ports: nets that leave the block.
-# Returns width, height and the spine x of every port.
+# Each row of devices has a channel above it: every terminal rises on its own
+# Metal2 stub to a Metal3 track of its net. Nets that reach more than one
+# channel, and the block's ports, run on Metal4 spines at the block's left
+# edge. tiers: lists of items, the bottom one first. Returns the width, the
+# height and the spine x of every port.
 proc core::block {tiers ports {width 0}} {
     if {$width > 0} {
         set tiers [wrap $tiers $width]
