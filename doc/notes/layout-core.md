@@ -30,23 +30,23 @@ The core bench (`benches/core.sp`) simulates the extracted biquad alone, biased 
 
 ## Results
 
-DRC has zero errors in the kit's deck and LVS matches (signoff run, 20 Dec 2026). The core measures 609 x 499 um.
+DRC has zero errors in the kit's deck and LVS matches (signoff run, 20 Dec 2026). The core measures 609 x 499 um (303,910 um2 by signoff's count of the drawn area).
 
 Extracted wiring capacitance of the integrating nodes, beyond the MIMs and the devices (signoff extract, 20 Dec 2026):
 
-| Node | Total | To vss | To its other side |
-|---|---|---|---|
-| n1ip | 310 fF | 127 fF | 60 fF |
-| n1in | 288 fF | 127 fF | 60 fF |
-| n1qp | 304 fF | 131 fF | 60 fF |
-| n1qn | 292 fF | 126 fF | 60 fF |
-| out_ip | 223 fF | 98 fF | 45 fF |
-| out_in | 234 fF | 100 fF | 45 fF |
-| out_qp | 228 fF | 93 fF | 45 fF |
-| out_qn | 227 fF | 110 fF | 45 fF |
-| vbn | 1295 fF | 1053 fF | |
+| Node | Total | To vss | To its other side | To other signal nodes |
+|---|---|---|---|---|
+| n1ip | 320 fF | 149 fF | 60 fF | 18 fF |
+| n1in | 303 fF | 142 fF | 60 fF | 18 fF |
+| n1qp | 320 fF | 145 fF | 60 fF | 15 fF |
+| n1qn | 301 fF | 146 fF | 60 fF | 21 fF |
+| out_ip | 234 fF | 110 fF | 46 fF | 15 fF |
+| out_in | 238 fF | 114 fF | 46 fF | 14 fF |
+| out_qp | 233 fF | 107 fF | 46 fF | 11 fF |
+| out_qn | 237 fF | 118 fF | 46 fF | 17 fF |
+| vbn | 1305 fF | 1056 fF | | 51 fF |
 
-The rest of each total couples to the supplies, vcas and the neighbouring nodes. The schematic's estimate was 54 fF at node 1 and 41 fF at node 2, so the drawn nodes carry five to six times as much; see the note on node capacitance.
+The rest of each total couples to vdd, vcas, vbn and the OTAs' inner nodes. The schematic's estimate was 54 fF at node 1 and 41 fF at node 2, so the drawn nodes carry five to six times as much; see the note on node capacitance.
 
 Image rejection of the core bench at code 60 (signoff sim at each corner, 20 Dec 2026; the full `signoff run` of the same day gave the same five values and passed):
 
@@ -63,5 +63,5 @@ At ss_hot the fixed code leaves the passband well below 2 MHz (the gain at 2 MHz
 ## Not done
 
 - I and Q are mirror images, except that the Q cross-coupling OTAs are moved by 0.6 um (see the note on mirrored spines).
-- The + and - wires of each node are drawn by the same rules and have equal numbers of stubs, but their lengths and neighbours were not measured.
+- The + and - wires of each node are drawn by the same rules and have equal numbers of stubs, and the channel's shields give them the same neighbours there. Inside the OTA blocks the p and n halves are not mirrored, so node 1's + side carries 17 to 19 fF more than its - side (6%); node 2's sides are within 4 fF.
 - Antenna and density rules are not run.

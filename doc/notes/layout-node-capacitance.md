@@ -2,7 +2,7 @@
 
 ## Failure
 
-The drawn integrating nodes carry far more wiring capacitance than the schematic's estimate of 54 fF at node 1 and 41 fF at node 2. The first floorplan, one row of blocks 1270 um long on each side of the channel, gave 595 fF at n1ip and 414 fF at out_ip (signoff extract, 20 Dec 2026). Against 4.32 pF a node, that tunes the centre about 12% low at a fixed code.
+The drawn integrating nodes carry far more wiring capacitance than the schematic's estimate of 54 fF at node 1 and 41 fF at node 2. The first floorplan, one row of blocks 1270 um long on each side of the channel, gave 595 fF at n1ip and 414 fF at out_ip (signoff extract, 20 Dec 2026). Counted differentially (the capacitance between the two sides in full, the rest at half), that adds 354 fF to node 1's 4.32 pF and 255 fF to node 2's, which tunes the centre about 7% low at a fixed code.
 
 ## Cause
 
@@ -19,5 +19,6 @@ Each step was measured with `signoff extract` on 20 Dec 2026:
 | Blocks 40 um wide, wide devices split | 364 fF | 289 fF |
 | Q nets next to the Q row in the channel | 324 fF | 264 fF |
 | Caps in two rows with lanes for the far row's lines | 310 fF | 223 fF |
+| vss shields between the channel's pairs | 320 fF | 234 fF |
 
-The channel's track pitch hardly matters: 2.4 um instead of 1.2 um moved n1ip by 5 fF. The remainder sits mostly inside the OTA blocks. The oscillator's estimated load follows half of the extracted node capacitance beyond the MIMs (about 150 fF), so the loop tracks the drawn core, but the centre at a given code moves about 7% lower and the DAC's range at ss_hot must absorb it. Shorter devices or shared rings in the OTAs would be the next step; their sizes belong to the OTA's design.
+The shields cost about 10 fF a node but take the coupling between different signal nodes in the channel (up to 15 fF) to the supply instead. The channel's track pitch hardly matters: 2.4 um instead of 1.2 um moved n1ip by 5 fF, and rows 28 or 56 um wide instead of 40 um moved it by 5 fF. The remainder sits in the OTA blocks: the 19-finger cross-coupling pair alone gives n1ip 59 fF on its input side (gx1q) and 42 fF on its output side (gx1i). Counted differentially, the drawn wiring now adds about 185 fF to node 1 and 140 fF to node 2, against 27 and 21 fF from the schematic's estimates, so the centre at a given code sits about 3% lower than on the schematic. The oscillator's estimated load follows half of the extracted node capacitance beyond the MIMs, so the loop tracks the drawn core, but the DAC's range at ss_hot must absorb the shift. Shorter devices or shared rings in the OTAs would be the next step; their sizes belong to the OTA's design.
