@@ -266,6 +266,17 @@ proc core::wrap {tiers width} {
     return $rows
 }
 
+# The other side of a differential net (outp, inn, drain1, src2), or none.
+# A track and its complement span the same length of their channel.
+proc core::complement {net} {
+    foreach {a b} {p n n p 1 2 2 1} {
+        if {[regexp "^(.+)$a\$" $net -> stem]} {
+            return $stem$b
+        }
+    }
+    return ""
+}
+
 # BLOCK
 # Each row of devices has a channel above it: every terminal rises on its own
 # Metal2 stub to a Metal3 track of its net. Nets that reach more than one
@@ -359,6 +370,11 @@ proc core::block {tiers ports {width 0}} {
         dict for {net ytrack} $trackof {
             set x1 [dict get $low $net]
             set x2 [dict get $high $net]
+            set other [complement $net]
+            if {[dict exists $low $other]} {
+                set x1 [expr {min($x1, [dict get $low $other])}]
+                set x2 [expr {max($x2, [dict get $high $other])}]
+            }
             if {[dict exists $spinex $net]} {
                 set xs [dict get $spinex $net]
                 set x1 [expr {min($x1, $xs)}]
