@@ -36,15 +36,15 @@ Extracted wiring capacitance of the integrating nodes, beyond the MIMs and the d
 
 | Node | Total | To vss | To its other side | To other signal nodes |
 |---|---|---|---|---|
-| n1ip | 320 fF | 149 fF | 60 fF | 18 fF |
-| n1in | 303 fF | 142 fF | 60 fF | 18 fF |
-| n1qp | 320 fF | 145 fF | 60 fF | 15 fF |
-| n1qn | 301 fF | 146 fF | 60 fF | 21 fF |
-| out_ip | 234 fF | 110 fF | 46 fF | 15 fF |
-| out_in | 238 fF | 114 fF | 46 fF | 14 fF |
-| out_qp | 233 fF | 107 fF | 46 fF | 11 fF |
-| out_qn | 237 fF | 118 fF | 46 fF | 17 fF |
-| vbn | 1305 fF | 1056 fF | | 51 fF |
+| n1ip | 331 fF | 149 fF | 61 fF | 18 fF |
+| n1in | 317 fF | 144 fF | 61 fF | 18 fF |
+| n1qp | 327 fF | 145 fF | 61 fF | 15 fF |
+| n1qn | 319 fF | 148 fF | 61 fF | 22 fF |
+| out_ip | 246 fF | 111 fF | 46 fF | 15 fF |
+| out_in | 246 fF | 115 fF | 46 fF | 15 fF |
+| out_qp | 242 fF | 108 fF | 46 fF | 12 fF |
+| out_qn | 249 fF | 119 fF | 46 fF | 18 fF |
+| vbn | 1308 fF | 1056 fF | | 51 fF |
 
 The rest of each total couples to vdd, vcas, vbn and the OTAs' inner nodes. The schematic's estimate was 54 fF at node 1 and 41 fF at node 2, so the drawn nodes carry five to six times as much; see the note on node capacitance.
 
@@ -63,5 +63,5 @@ At ss_hot the fixed code leaves the passband well below 2 MHz (the gain at 2 MHz
 ## Not done
 
 - I and Q are mirror images, except that the Q cross-coupling OTAs are moved by 0.6 um (see the note on mirrored spines).
-- The + and - wires of each node are drawn by the same rules and have equal numbers of stubs, and the channel's shields give them the same neighbours there. Inside the OTA blocks the p and n halves are not mirrored, so node 1's + side carries 17 to 19 fF more than its - side (6%); node 2's sides are within 4 fF.
+- The + and - wires of each node are drawn by the same rules with equal numbers of stubs, the two tracks of a pair span the same length of every channel, and the channel's shields give them the same neighbours there. Inside the OTA blocks the p and n halves are not mirrored, and their tracks sit at different heights of a channel, so node 1's + side still carries 8 to 14 fF more than its - side (4%); node 2's sides are within 7 fF.
 - Antenna and density rules are not run.

@@ -20,5 +20,6 @@ Each step was measured with `signoff extract` on 20 Dec 2026:
 | Q nets next to the Q row in the channel | 324 fF | 264 fF |
 | Caps in two rows with lanes for the far row's lines | 310 fF | 223 fF |
 | vss shields between the channel's pairs | 320 fF | 234 fF |
+| Both tracks of a pair as long as the longer | 331 fF | 246 fF |
 
-The shields cost about 10 fF a node but take the coupling between different signal nodes in the channel (up to 15 fF) to the supply instead. The channel's track pitch hardly matters: 2.4 um instead of 1.2 um moved n1ip by 5 fF, and rows 28 or 56 um wide instead of 40 um moved it by 5 fF. The remainder sits in the OTA blocks: the 19-finger cross-coupling pair alone gives n1ip 59 fF on its input side (gx1q) and 42 fF on its output side (gx1i). Counted differentially, the drawn wiring now adds about 185 fF to node 1 and 140 fF to node 2, against 27 and 21 fF from the schematic's estimates, so the centre at a given code sits about 3% lower than on the schematic. The oscillator's estimated load follows half of the extracted node capacitance beyond the MIMs, so the loop tracks the drawn core, but the DAC's range at ss_hot must absorb the shift. Shorter devices or shared rings in the OTAs would be the next step; their sizes belong to the OTA's design.
+The shields and the equal track lengths cost about 10 fF a node each. The shields take the coupling between different signal nodes in the channel (up to 15 fF) to the supply instead, and the equal lengths bring the two sides of node 2 within 7 fF. The channel's track pitch hardly matters: 2.4 um instead of 1.2 um moved n1ip by 5 fF, and rows 28 or 56 um wide instead of 40 um moved it by 5 fF. The remainder sits in the OTA blocks: the 19-finger cross-coupling pair alone gives n1ip 59 fF on its input side (gx1q) and 42 fF on its output side (gx1i). Counted differentially, the drawn wiring now adds about 192 fF to node 1 and 146 fF to node 2, against 27 and 21 fF from the schematic's estimates, so the centre at a given code sits about 3% lower than on the schematic. The oscillator's estimated load follows half of the extracted node capacitance beyond the MIMs, so the loop tracks the drawn core, but the DAC's range at ss_hot must absorb the shift. Shorter devices or shared rings in the OTAs would be the next step; their sizes belong to the OTA's design.
