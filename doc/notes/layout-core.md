@@ -30,7 +30,7 @@ The core bench (`benches/core.sp`) simulates the extracted biquad alone, biased 
 
 ## Results
 
-DRC has zero errors in the kit's deck and LVS matches (signoff run, 20 Dec 2026). The core measures 609 x 499 um (303,910 um2 by signoff's count of the drawn area).
+DRC has zero errors in the kit's deck and LVS matches (signoff run, 20 Dec 2026). The core measures 611 x 509 um (310,780 um2 by signoff's count).
 
 Extracted wiring capacitance of the integrating nodes, beyond the MIMs and the devices (signoff extract, 20 Dec 2026):
 
@@ -48,17 +48,17 @@ Extracted wiring capacitance of the integrating nodes, beyond the MIMs and the d
 
 The rest of each total couples to vdd, vcas, vbn and the OTAs' inner nodes. The schematic's estimate was 54 fF at node 1 and 41 fF at node 2, so the drawn nodes carry five to six times as much; see the note on node capacitance.
 
-Image rejection of the core bench at code 60 (signoff sim at each corner, 20 Dec 2026; the full `signoff run` of the same day gave the same five values and passed):
+Image rejection of the core bench at code 60 (signoff run, 20 Dec 2026):
 
-| Corner | I | Q | image_rejection_db |
-|---|---|---|---|
-| tt | 35.93 dB | 36.02 dB | 35.93 dB |
-| ss_cold | 36.68 dB | 36.78 dB | 36.68 dB |
-| ss_hot | 28.34 dB | 28.36 dB | 28.34 dB |
-| ff_cold | 31.71 dB | 31.68 dB | 31.68 dB |
-| ff_hot | 34.88 dB | 34.95 dB | 34.88 dB |
+| Corner | I | Q | image_rejection_db | Gain at 2 MHz |
+|---|---|---|---|---|
+| tt | 35.96 dB | 36.07 dB | 35.96 dB | 7.43 dB |
+| ss_cold | 36.70 dB | 36.83 dB | 36.70 dB | 7.48 dB |
+| ss_hot | 28.26 dB | 28.29 dB | 28.26 dB | -3.25 dB |
+| ff_cold | 31.78 dB | 31.73 dB | 31.73 dB | 6.03 dB |
+| ff_hot | 34.91 dB | 34.99 dB | 34.91 dB | 6.86 dB |
 
-At ss_hot the fixed code leaves the passband well below 2 MHz (the gain at 2 MHz is -3.1 dB against 7.4 dB at tt), which costs rejection. The row asks for at least 22 dB.
+At ss_hot the fixed code leaves the passband well below 2 MHz, which costs gain and rejection at 2 MHz. The row asks for at least 22 dB.
 
 ## Not done
 
