@@ -14,7 +14,7 @@ Inside a block, devices stand in rows 40 um wide. Every drain and source strip, 
 - The OTA input pairs and the detector pairs are drawn as four finger groups in ABBA order. With an odd finger count the outer groups take the extra finger (3, 2, 3, 2 fingers for n = 5), so the centroids differ by a fraction of a finger.
 - A MOS wider than a row is drawn as parallel parts, which LVS merges.
 - Each OTA's degeneration resistors form one bank of n parallel rppd bars with their heads joined on Metal2. The 190 um node-1 loads and the 340 um detector sense resistors are drawn as two and three segments in series, so that no resistor stands taller than the 120 um degeneration bars. LVS merges series resistors.
-- The integrating capacitors are unit MIMs: the floating halves as two 25.215 um units each (m = 2 in the schematic, 0.01% from the 35.68 um square they replace), the grounded parts as one 25.8 um unit. Each branch has an array of two rows and six columns. Each node takes three columns: the row next to the channel holds its grounded + unit and one unit of each floating half, the far row the same units in mirror order, so the swapped-plate halves share one centroid. Lines from the far row turn into lanes between the columns and never pass under another unit.
+- The integrating capacitors are unit MIMs: the floating halves as two 25.215 um units each (m = 2 in the schematic, 0.01% from the 35.68 um square they replace), the grounded parts as one 25.8 um unit. Each branch has an array of two rows and six columns. Each node takes three columns: the row next to the channel holds its grounded + unit and one unit of each floating half, the far row one unit of each half in mirror order and the grounded - unit, so the swapped-plate halves share one centroid. Lines from the far row turn into lanes between the columns and never pass under another unit.
 - Magic's GDS lacks EXTBlock on rppd and rhigh and nSD on rhigh. `layout/resistor_layers.py` adds both over each resistor's salicide block.
 
 ## Build and check
@@ -62,6 +62,6 @@ At ss_hot the fixed code leaves the passband well below 2 MHz, which costs gain 
 
 ## Not done
 
-- I and Q are mirror images, except that the Q cross-coupling OTAs are moved by 0.6 um (see the note on mirrored spines).
+- I and Q are mirror images, except that the Q cross-coupling OTAs (gx1q, gx2q) are moved by 0.6 um (see the note on mirrored spines).
 - The + and - wires of each node are drawn by the same rules with equal numbers of stubs, the two tracks of a pair span the same length of every channel, and the channel's shields give them the same neighbours there. Inside the OTA blocks the p and n halves are not mirrored, and their tracks sit at different heights of a channel, so node 1's + side still carries 8 to 14 fF more than its - side (4%); node 2's sides are within 7 fF.
 - Antenna and density rules are not run.
