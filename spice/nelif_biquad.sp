@@ -31,14 +31,17 @@ xcmdq out_qp out_qn vcm vbn vcas vdd vss nelif_cmd
 * differentially. The grounded part gives the node-2 detector loop its
 * dominant pole (below 45 degrees of margin without it) and is repeated at
 * node 1, so that both nodes keep the same gm/C.
-xc1ia n1ip n1in cap_cmim w=35.68u l=35.68u
-xc1ib n1in n1ip cap_cmim w=35.68u l=35.68u
-xc2ia out_ip out_in cap_cmim w=35.68u l=35.68u
-xc2ib out_in out_ip cap_cmim w=35.68u l=35.68u
-xc1qa n1qp n1qn cap_cmim w=35.68u l=35.68u
-xc1qb n1qn n1qp cap_cmim w=35.68u l=35.68u
-xc2qa out_qp out_qn cap_cmim w=35.68u l=35.68u
-xc2qb out_qn out_qp cap_cmim w=35.68u l=35.68u
+* The floating halves are drawn as two units each, interleaved ABBA: 25.215 um
+* squares give 957.7 fF a unit with the kit's area and edge terms, 1915.4 fF
+* a pair against 1915.3 fF for one 35.68 um square.
+xc1ia n1ip n1in cap_cmim w=25.215u l=25.215u m=2
+xc1ib n1in n1ip cap_cmim w=25.215u l=25.215u m=2
+xc2ia out_ip out_in cap_cmim w=25.215u l=25.215u m=2
+xc2ib out_in out_ip cap_cmim w=25.215u l=25.215u m=2
+xc1qa n1qp n1qn cap_cmim w=25.215u l=25.215u m=2
+xc1qb n1qn n1qp cap_cmim w=25.215u l=25.215u m=2
+xc2qa out_qp out_qn cap_cmim w=25.215u l=25.215u m=2
+xc2qb out_qn out_qp cap_cmim w=25.215u l=25.215u m=2
 xg1ip n1ip vss cap_cmim w=25.8u l=25.8u
 xg1in n1in vss cap_cmim w=25.8u l=25.8u
 xg2ip out_ip vss cap_cmim w=25.8u l=25.8u
@@ -47,19 +50,4 @@ xg1qp n1qp vss cap_cmim w=25.8u l=25.8u
 xg1qn n1qn vss cap_cmim w=25.8u l=25.8u
 xg2qp out_qp vss cap_cmim w=25.8u l=25.8u
 xg2qn out_qn vss cap_cmim w=25.8u l=25.8u
-
-* WIRE LOADS
-* Bottom plates and routes between the OTAs of each node (25 fF), and the
-* OTAs' own output wiring (2 fF an OTA and 0.5 fF a finger): 41 fingers of
-* four OTAs at node 1, 24 of two at node 2. The cells inside the core carry
-* no estimate of their own, since the drawn core replaces all of them.
-xw1ip n1ip vss cparasitic c=54f
-xw1in n1in vss cparasitic c=54f
-xw2ip out_ip vss cparasitic c=41f
-xw2in out_in vss cparasitic c=41f
-xw1qp n1qp vss cparasitic c=54f
-xw1qn n1qn vss cparasitic c=54f
-xw2qp out_qp vss cparasitic c=41f
-xw2qn out_qn vss cparasitic c=41f
-xwvbn vbn vss cparasitic c=100f
 .ends nelif_biquad
