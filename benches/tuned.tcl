@@ -51,6 +51,7 @@ proc at_frequency {table column frequency} {
 
 bench::setup
 set dir [bench::get dir]
+bench::require_extracted nelif_biquad
 
 # TRIM SEARCH
 set codes [bench::locked_codes "tuned: trim search"]

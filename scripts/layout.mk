@@ -7,7 +7,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl) spice/nelif_biquad.sp spice/nelif_ota
 
 # The macro benches and the core's sign-off read the drawn core, so every
 # build makes it.
-all: layout
+all: layout build/extracted/nelif_biquad_merged.spice
 
 layout: $(LAYOUT_BUILD)/nelif_biquad.gds
 
@@ -26,3 +26,9 @@ $(LAYOUT_BUILD)/nelif_biquad.gds: $(LAYOUT_BUILD)/nelif_biquad.raw.gds layout/re
 
 layout-png: $(LAYOUT_BUILD)/nelif_biquad.gds
 	klayout -zz -rd gds=$< -rd png=doc/layout.png -r doc/layout_png.py
+
+# The macro benches simulate the extracted core with its parallel fingers
+# merged: one device a finger cost every transient four times the run time.
+build/extracted/nelif_biquad_merged.spice: $(LAYOUT_BUILD)/nelif_biquad.gds scripts/merge_fingers.tcl
+	signoff extract signoff/nelif_core.toml nelif_biquad
+	tclsh scripts/merge_fingers.tcl build/extracted/nelif_biquad.spice $@

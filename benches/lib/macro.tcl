@@ -105,6 +105,18 @@ proc ::bench::biquad_include {} {
     return ".include [file join $root spice nelif_biquad.sp]\n"
 }
 
+# The rows bound to the extracted core must not pass on the schematic, so
+# a bench that judges them stops when signoff hands it anything else.
+proc ::bench::require_extracted {cell} {
+    set channel [open [get netlist]]
+    set netlist [read $channel]
+    close $channel
+    if {![regexp -nocase "(?n)^\\*\\s*$cell, extracted" $netlist]
+            || ![regexp -nocase "(?n)^\\s*\\.subckt\\s+$cell\\s" $netlist]} {
+        error "bench: the netlist holds no extracted $cell, and the rows of this bench are bound to it"
+    }
+}
+
 proc ::bench::top_without_filter {} {
     set lines [subckt_lines [read_spice nelif_top] nelif_top]
     set last [lindex $lines end-1]

@@ -44,6 +44,21 @@ test forms-2.2 {a netlist without the biquad gets its schematic} -body {
     bench::biquad_include
 } -cleanup clean_runs -match glob -result {.include */spice/nelif_biquad.sp*}
 
+test forms-4.1 {an extracted core is accepted} -body {
+    netlist_env "* The cells of bench tuned\n* nelif_biquad, extracted by the project\n* nelif_biquad\n.subckt nelif_biquad a b\n.ends\n"
+    bench::require_extracted nelif_biquad
+} -cleanup clean_runs -result {}
+
+test forms-4.2 {a schematic core is refused} -body {
+    netlist_env "* nelif_biquad\n.subckt nelif_biquad a b\n.ends\n"
+    bench::require_extracted nelif_biquad
+} -cleanup clean_runs -returnCodes error -result {bench: the netlist holds no extracted nelif_biquad, and the rows of this bench are bound to it}
+
+test forms-4.3 {a missing core is refused} -body {
+    netlist_env "* nelif_biquad, extracted by the project\n.subckt nelif_ota a b\n.ends\n"
+    bench::require_extracted nelif_biquad
+} -cleanup clean_runs -returnCodes error -match glob -result {bench: the netlist holds no extracted nelif_biquad*}
+
 test forms-3.1 {an unknown form is refused} -body {
     netlist_env ""
     bench::head "title" drawn
