@@ -1,22 +1,30 @@
 .subckt nelif_dac vbn d0 d1 d2 d3 d4 d5 d6 ib vdd vss
 
-* The array sources (78 + n) units into a diode on vbn, and d6 d5 select 82, 58, 41 or 29
-* diode fingers. Each diode finger is four tail fingers (w=2u l=3u) in series, a quarter of the
-* tail's W/L with the tail's own geometry, so its ratio to the tail holds over corners.
-* The base of 78 and the finger ratios near 1.414 are larger than the ideal 80 and 1.4. They
-* predistort the law for the tails, whose current follows the diode current to the power 0.955
-* because their drains sit at a fixed voltage.
+* The array sources (70 + n) units into a diode on vbn below mid-scale and (82 + n) above it,
+* and d6 d5 select 83, 57, 46 or 33 diode fingers. Each diode finger is four tail fingers
+* (w=2u l=3u) in series, a quarter of the tail's W/L with the tail's own geometry, so its ratio
+* to the tail holds over corners. The tails follow the diode current to the power 0.955, since
+* their drains sit at a fixed voltage.
+* Each quarter's unit and boundary step are set at ff_cold, where every step in Hz is largest.
+* The upper half gets the finer unit, since its centre runs highest there.
 
 * REFERENCE
-xreference_upper reference_mid ib vdd vdd sg13_lv_pmos w=13u l=8u ng=26       ; 26 units set iu(64) = 0.33 uA
-xreference_lower ib ib reference_mid vdd sg13_lv_pmos w=52u l=2u ng=26
+xreference_upper reference_mid ib vdd vdd sg13_lv_pmos w=11u l=8u ng=22       ; 22 units set the level of the whole law
+xreference_lower ib ib reference_mid vdd sg13_lv_pmos w=44u l=2u ng=22
 
-* BASE, 78 UNITS
+* BASE, 70 UNITS
 * Every cell is a self-cascode: a unit upper finger w=0.5u l=8u (moderate inversion, for
 * matching) and a lower finger of 16 times its W/L that holds the upper drain. No cascode bias
 * is needed, and ib stays 0.3 V above the sink compliance of nelif_bias at ss_cold.
-xbase_upper base_mid ib vdd vdd sg13_lv_pmos w=39u l=8u ng=78
-xbase_lower vbn ib base_mid vdd sg13_lv_pmos w=156u l=2u ng=78
+xbase_upper base_mid ib vdd vdd sg13_lv_pmos w=35u l=8u ng=70
+xbase_lower vbn ib base_mid vdd sg13_lv_pmos w=140u l=2u ng=70
+
+* UPPER-HALF BASE, 12 UNITS
+* Steered by d6 like the bits, so the base is 82 units from code 64 up.
+xextra_upper extra_mid ib vdd vdd sg13_lv_pmos w=6u l=8u ng=12
+xextra_lower extra_out ib extra_mid vdd sg13_lv_pmos w=24u l=2u ng=12
+xextra_switch extra_out d6 vbn vss sg13_lv_nmos w=0.2u l=0.3u ng=1
+xextra_dump extra_out d6_bar dump vss sg13_lv_nmos w=0.2u l=0.3u ng=1
 
 * BINARY BITS
 * Each bit is steered between vbn and a dump diode and never switched off. A cell that stops
@@ -84,42 +92,43 @@ xenable3_nb enable3 d6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Each is a series pair whose link a PMOS pulls to vdd while the group is off. A single off
 * switch has its source pulled to ground by the stack below it and leaks about 6 nA at ff_hot,
 * a tenth of a percent of the diode current. The pair keeps the vbn side at -0.15 V or less.
-xgroup0_upper vbn vdd group0_link vss sg13_lv_nmos w=4u l=1u ng=1              ; always on, 15 mV drop at s=3
+xgroup0_upper vbn vdd group0_link vss sg13_lv_nmos w=4u l=1u ng=1              ; always on
 xgroup0_lower group0_link vdd group0_top vss sg13_lv_nmos w=4u l=1u ng=1
-xgroup0_a group0_top vbn group0_ab vss sg13_lv_nmos w=58u l=3u ng=29           ; 29 fingers, every code
-xgroup0_b group0_ab vbn group0_bc vss sg13_lv_nmos w=58u l=3u ng=29
-xgroup0_c group0_bc vbn group0_cd vss sg13_lv_nmos w=58u l=3u ng=29
-xgroup0_d group0_cd vbn vss vss sg13_lv_nmos w=58u l=3u ng=29
+xgroup0_a group0_top vbn group0_ab vss sg13_lv_nmos w=66u l=3u ng=33           ; 33 fingers, every code
+xgroup0_b group0_ab vbn group0_bc vss sg13_lv_nmos w=66u l=3u ng=33
+xgroup0_c group0_bc vbn group0_cd vss sg13_lv_nmos w=66u l=3u ng=33
+xgroup0_d group0_cd vbn vss vss sg13_lv_nmos w=66u l=3u ng=33
 
-xgroup1_upper vbn enable1 group1_link vss sg13_lv_nmos w=2u l=1u ng=1          ; 3 to 6 mV drop when on
+xgroup1_upper vbn enable1 group1_link vss sg13_lv_nmos w=2u l=1u ng=1          ; on below s=3
 xgroup1_lower group1_link enable1 group1_top vss sg13_lv_nmos w=2u l=1u ng=1
 xgroup1_clamp group1_link enable1 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1        ; narrow and long, leaks little when on
-xgroup1_a group1_top vbn group1_ab vss sg13_lv_nmos w=24u l=3u ng=12           ; 41 fingers with group 0
-xgroup1_b group1_ab vbn group1_bc vss sg13_lv_nmos w=24u l=3u ng=12
-xgroup1_c group1_bc vbn group1_cd vss sg13_lv_nmos w=24u l=3u ng=12
-xgroup1_d group1_cd vbn vss vss sg13_lv_nmos w=24u l=3u ng=12
+xgroup1_a group1_top vbn group1_ab vss sg13_lv_nmos w=26u l=3u ng=13           ; 46 fingers with group 0
+xgroup1_b group1_ab vbn group1_bc vss sg13_lv_nmos w=26u l=3u ng=13
+xgroup1_c group1_bc vbn group1_cd vss sg13_lv_nmos w=26u l=3u ng=13
+xgroup1_d group1_cd vbn vss vss sg13_lv_nmos w=26u l=3u ng=13
 
 xgroup2_upper vbn d6_bar group2_link vss sg13_lv_nmos w=2u l=1u ng=1           ; on below s=2
 xgroup2_lower group2_link d6_bar group2_top vss sg13_lv_nmos w=2u l=1u ng=1
 xgroup2_clamp group2_link d6_bar vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
-xgroup2_a group2_top vbn group2_ab vss sg13_lv_nmos w=34u l=3u ng=17           ; 58 fingers
-xgroup2_b group2_ab vbn group2_bc vss sg13_lv_nmos w=34u l=3u ng=17
-xgroup2_c group2_bc vbn group2_cd vss sg13_lv_nmos w=34u l=3u ng=17
-xgroup2_d group2_cd vbn vss vss sg13_lv_nmos w=34u l=3u ng=17
+xgroup2_a group2_top vbn group2_ab vss sg13_lv_nmos w=22u l=3u ng=11           ; 57 fingers
+xgroup2_b group2_ab vbn group2_bc vss sg13_lv_nmos w=22u l=3u ng=11
+xgroup2_c group2_bc vbn group2_cd vss sg13_lv_nmos w=22u l=3u ng=11
+xgroup2_d group2_cd vbn vss vss sg13_lv_nmos w=22u l=3u ng=11
 
 xgroup3_upper vbn enable3 group3_link vss sg13_lv_nmos w=2u l=1u ng=1
 xgroup3_lower group3_link enable3 group3_top vss sg13_lv_nmos w=2u l=1u ng=1
 xgroup3_clamp group3_link enable3 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
-xgroup3_a group3_top vbn group3_ab vss sg13_lv_nmos w=48u l=3u ng=24           ; 82 fingers
-xgroup3_b group3_ab vbn group3_bc vss sg13_lv_nmos w=48u l=3u ng=24
-xgroup3_c group3_bc vbn group3_cd vss sg13_lv_nmos w=48u l=3u ng=24
-xgroup3_d group3_cd vbn vss vss sg13_lv_nmos w=48u l=3u ng=24
+xgroup3_a group3_top vbn group3_ab vss sg13_lv_nmos w=52u l=3u ng=26           ; 83 fingers
+xgroup3_b group3_ab vbn group3_bc vss sg13_lv_nmos w=52u l=3u ng=26
+xgroup3_c group3_bc vbn group3_cd vss sg13_lv_nmos w=52u l=3u ng=26
+xgroup3_d group3_cd vbn vss vss sg13_lv_nmos w=52u l=3u ng=26
 
 * WIRE LOADS
 xwire_vbn vbn vss cparasitic c=30f                                             ; array, diode and switch runs
 xwire_ib ib vss cparasitic c=20f                                               ; gate line along the array
 xwire_reference_mid reference_mid vss cparasitic c=3f
 xwire_base_mid base_mid vss cparasitic c=5f
+xwire_extra_mid extra_mid vss cparasitic c=2f
 xwire_bit0_mid bit0_mid vss cparasitic c=2f
 xwire_bit1_mid bit1_mid vss cparasitic c=2f
 xwire_bit2_mid bit2_mid vss cparasitic c=2f
@@ -127,6 +136,7 @@ xwire_bit3_mid bit3_mid vss cparasitic c=2f
 xwire_bit4_mid bit4_mid vss cparasitic c=3f
 xwire_standing_mid standing_mid vss cparasitic c=2f
 xwire_dump dump vss cparasitic c=10f                                           ; dump line along the array
+xwire_extra_out extra_out vss cparasitic c=3f
 xwire_bit0_out bit0_out vss cparasitic c=3f
 xwire_bit1_out bit1_out vss cparasitic c=3f
 xwire_bit2_out bit2_out vss cparasitic c=3f
