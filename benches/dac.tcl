@@ -104,18 +104,11 @@ proc robust_sweep {session_name code name band {setup ""}} {
     return $sweep
 }
 
-# Band ends fall on the full sweep's grid, so that every code is read at the
-# same frequencies and the steps carry no grid error of their own.
-proc on_grid {frequency round} {
-    set exact [expr {500 * log10($frequency / 0.4e6)}]
-    set point [expr {$round eq "floor" ? floor($exact) : ceil($exact)}]
-    return [format %.10g [expr {0.4e6 * pow(10.0, $point / 500.0)}]]
-}
-
 # The band is centred on a guess from the two measured codes nearest in tail
 # current (the centre goes about as the current to the power 0.5 to 0.7),
 # wide enough for both -3 dB edges with the guess 15% off. The full band is
-# swept when nothing is measured yet or an edge falls outside.
+# swept when nothing is measured yet or an edge falls outside. The band's
+# ends lie on the full sweep's grid.
 proc measure_centre {session_name code} {
     upvar 1 $session_name session
     global centres levels failures
@@ -137,7 +130,8 @@ proc measure_centre {session_name code} {
             }
         }
         set guess [expr {[dict get $centres $first] * pow($level / [lindex $levels $first], $exponent)}]
-        set band [list [on_grid [expr {$guess / 1.6}] floor] [on_grid [expr {$guess * 1.6}] ceil]]
+        set band [list [meas::grid_point [expr {$guess / 1.6}] 0.4e6 500 down] \
+            [meas::grid_point [expr {$guess * 1.6}] 0.4e6 500 up]]
     }
     lassign [robust_sweep session $code wanted $band] frequencies gains
     set result [meas::passband $frequencies $gains]

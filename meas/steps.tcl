@@ -180,3 +180,24 @@ proc ::meas::step_bounds {levels centres base {slack 0.01}} {
         bound_hz $bound_hz bound_code $bound_code bounds $bounds \
         exponents $exponents reversals $reversals open $open]
 }
+
+# SWEEP GRID
+
+# The point of a log sweep (points a decade from start) at or below the
+# frequency (down) or at or above it (up). Bands cut from one grid read every
+# code at the same frequencies, so the steps carry no grid error of their own.
+proc ::meas::grid_point {frequency start points direction} {
+    set frequency [to_number $frequency "grid_point: frequency"]
+    set start [to_number $start "grid_point: start"]
+    set points [to_number $points "grid_point: points a decade"]
+    if {$frequency <= 0 || $start <= 0 || $points <= 0} {
+        error "grid_point: frequency, start and points a decade must be positive"
+    }
+    set exact [expr {$points * log10($frequency / $start)}]
+    switch -- $direction {
+        down {set index [expr {floor($exact + 1e-9)}]}
+        up {set index [expr {ceil($exact - 1e-9)}]}
+        default {error "grid_point: direction \"$direction\" is neither down nor up"}
+    }
+    return [format %.10g [expr {$start * pow(10.0, $index / $points)}]]
+}

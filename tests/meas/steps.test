@@ -186,4 +186,36 @@ test steps-4.6 {a code out of range is refused} -body {
     meas::step_bounds [bumped_law 200] {0 1e6 64 1.5e6 128 2e6 127 2e6} {0 64 127}
 } -returnCodes error -match glob -result {*"128" is not a code in 0..127}
 
+# SWEEP GRID
+
+test grid-1.1 {a point of the grid is its own point both ways} -body {
+    set point [expr {0.4e6 * pow(10.0, 213 / 500.0)}]
+    list [expr {abs([meas::grid_point $point 0.4e6 500 down] / $point - 1) < 1e-9}] \
+        [expr {abs([meas::grid_point $point 0.4e6 500 up] / $point - 1) < 1e-9}]
+} -result {1 1}
+
+test grid-1.2 {a frequency between points goes to the points on either side} -body {
+    set low [meas::grid_point 1.3e6 0.4e6 500 down]
+    set high [meas::grid_point 1.3e6 0.4e6 500 up]
+    list [expr {$low < 1.3e6 && $high > 1.3e6}] \
+        [expr {abs(500 * log10($high / $low) - 1) < 1e-6}] \
+        [expr {abs(500 * log10($low / 0.4e6) - round(500 * log10($low / 0.4e6))) < 1e-6}]
+} -result {1 1 1}
+
+test grid-1.3 {below the start the points go on down} -body {
+    expr {abs([meas::grid_point 0.39e6 0.4e6 500 down] / (0.4e6 * pow(10.0, -6 / 500.0)) - 1) < 1e-9}
+} -result 1
+
+test grid-2.1 {a garbled frequency is refused} -body {
+    meas::grid_point 1.3MHz 0.4e6 500 down
+} -returnCodes error -match glob -result {grid_point: frequency*not a number}
+
+test grid-2.2 {an unknown direction is refused} -body {
+    meas::grid_point 1.3e6 0.4e6 500 nearest
+} -returnCodes error -result {grid_point: direction "nearest" is neither down nor up}
+
+test grid-2.3 {a zero start is refused} -body {
+    meas::grid_point 1.3e6 0 500 up
+} -returnCodes error -result {grid_point: frequency, start and points a decade must be positive}
+
 cleanupTests
