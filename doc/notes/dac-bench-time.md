@@ -18,12 +18,12 @@ The filter sees the code only through vbn, so its centre is one rising function 
 
 The bench stops with an error when the secants turn, since the bound then does not hold. The printed step is the larger of the largest measured step and the largest bound, so a skipped step can only raise it.
 
-| Corner | CPU time | Codes on the macro |
-|---|---|---|
-| tt | 115 s | 17 |
-| ff_cold | 134 s | 26 |
-| ff_hot | 79 s | 17 |
-| ss_hot | 114 s | 17 |
-| ss_cold | see below | |
+| Corner | CPU time | Codes on the macro | Transient operating points |
+|---|---|---|---|
+| tt | 115 s | 21 | 0 |
+| ff_cold | 134 s | 26 | 0 |
+| ff_hot | 79 s | 16 | 0 |
+| ss_hot | 114 s | 18 | 0 |
+| ss_cold | 704 s | 28 | 12 |
 
-These are signoff sim runs of 20 Dec 2026 with the DAC of the note on quarters scaled at ff_cold. At ss_cold many operating points of the macro in the top quarter fail dynamic and true gmin stepping and source stepping, and fall back to the 40 us transient operating point, about 40 s each. The first ss_cold run of the new bench took 734 s of CPU for 20 codes. A plain transient operating point without the stepping stopped on 'timestep too small'.
+These are signoff sim runs of 20 Dec 2026 with the DAC of the note on quarters scaled at ff_cold, 1146 s of CPU over the five corners against about 55 minutes before. At ss_cold the operating point of the macro fails dynamic and true gmin stepping and source stepping at 12 of the 28 codes, most of them in the upper half, and falls back to the 40 us transient operating point, about 40 s each. A transient operating point without the stepping before it stopped on 'timestep too small'. ss_cold therefore still takes about 12 minutes, and the cause lies in the convergence of the macro at 1.08 V and -40 C, not in the bench.
