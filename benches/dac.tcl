@@ -17,6 +17,8 @@ vload_vcm ibvcm 0 0.7
 vload_cmp ibcmp 0 0.35
 vload_ladder_sink ladbot 0 0.65
 vload_ladder_source ladtop 0 0.75
+* The tails sit at 0.2 V at 1.08 V and -40 C and at 0.3 V elsewhere. A B-source picks the
+* level, since .param cannot read the temperature.
 btail tail 0 v={vdd}<1.1 && temper<0 ? 0.2 : 0.3
 xtails tail vbn 0 0 sg13_lv_nmos w=520u l=3u ng=260
 xwire_vbn vbn 0 cparasitic c=200f
