@@ -16,3 +16,5 @@ The law is predistorted for an exponent of 0.955:
 - The diode has 82, 58, 41 and 29 fingers (ratios 1.414, 1.415, 1.414), which puts the boundary steps at 1.10 to 1.16% at tt.
 
 The span is 3.70 at tt and 3.63 to 3.78 over the corners. A span of 3.8 with no step above 1.25% cannot be reached with this exponent, since 127 steps of at most 1.25% that fall by 1/(B + n) inside each segment give at most about 3.8 before compression. We kept the step limit and took the smaller span. B = 77 with 48, 34, 24 and 17 fingers gave a span of 3.71 but a step of 1.26% at ss_cold.
+
+The bases and finger counts were later set again at ff_cold, where each step in Hz is largest (DAC quarters scaled at ff_cold).
