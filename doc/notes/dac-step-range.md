@@ -24,7 +24,12 @@ The upper half now has a finer unit. A group of 12 units, steered by d6 between 
 
 | Corner | max_step_pct | From code | range_margin_pct | f0 (MHz) | f127 (MHz) |
 |---|---|---|---|---|---|
+| tt | 0.735 | 96 | 35.4 | 1.293 | 2.828 |
 | ff_cold | 0.965 | 32 | 7.79 | 1.844 | 3.886 |
+| ff_hot | 0.781 | 96 | 31.1 | 1.379 | 2.981 |
+| ss_cold | 0.708 | 32 | 36.9 | 1.239 | 2.738 |
 | ss_hot | 0.573 | 96 | 6.81 | 0.952 | 2.136 |
 
-These are dac bench runs with signoff sim on 20 Dec 2026. The supply current of bias and DAC rose from 16.5 to 17.5 uA at tt (bias_dac_check, 20 Dec 2026), and settling after the steps from codes 31, 63 and 95 takes 2.1 to 2.2 us at tt and 1.8 to 1.9 us at ss_cold.
+tt now crosses 2.00 MHz between codes 60 and 61, ff_cold between 9 and 10 and ss_hot between 112 and 113, taken from the law and the measured centres on either side. ff_cold and ss_hot keep 7.8% and 6.8% of range margin on the schematic, which leaves about 5% after the 1.5% that the extracted core is expected to take.
+
+These are dac bench runs with signoff sim on 20 Dec 2026. The supply current of bias and DAC rose from 16.5 to 17.5 uA at tt (bias_dac_check, 20 Dec 2026), and vbn settles after the steps from codes 31, 63 and 95 within 2.5 us at the five corners (2.47 us at ss_hot from code 31, bias_dac_check with the corner's models).

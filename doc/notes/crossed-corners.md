@@ -1,0 +1,65 @@
+# Crossed corners
+
+The five sign-off corners pair the slow process with worst-case passives and 1.08 V, and the fast process with best-case passives and 1.32 V. We ran the blocks once more at crossings of process, passives, temperature and the two supplies, outside CI, on the schematic as of 20 Dec 2026 (the DAC with the upper-half base of the note on quarters scaled at ff_cold).
+
+## Crossings
+
+| Name | Process | Passives (res, cap, hbt) | Temperature | vdd | vddd |
+|---|---|---|---|---|---|
+| ff_hot_low | ff | bcs | 85 C | 1.08 V | 1.08 V |
+| ss_cold_high | ss | wcs | -40 C | 1.32 V | 1.32 V |
+| ss_bcs_cold | ss | bcs | -40 C | 1.08 V | 1.08 V |
+| ss_bcs_hot | ss | bcs | 85 C | 1.08 V | 1.08 V |
+| ff_wcs_cold | ff | wcs | -40 C | 1.32 V | 1.32 V |
+| ff_wcs_hot | ff | wcs | 85 C | 1.32 V | 1.32 V |
+| tt_vdd_low | tt | typ | 27 C | 1.08 V | 1.32 V |
+| tt_vddd_low | tt | typ | 27 C | 1.32 V | 1.08 V |
+
+The command benches ran with `signoff sim` on a scratch copy of the configuration whose limits file added these corners as `[[corner]]` entries. The plain block decks ran in ngspice with the corner's model sections, temperature and supplies put in a copy of the deck.
+
+## Results
+
+DAC, dac bench (rows dac_step, at most 1%, and dac_range, at least 2%):
+
+| Crossing | max_step_pct | range_margin_pct | f0 (MHz) | f127 (MHz) |
+|---|---|---|---|---|
+| ff_hot_low | 0.774 | 35.3 | 1.293 | 2.878 |
+| ss_cold_high | 0.724 | 32.6 | 1.348 | 2.856 |
+| ss_bcs_cold | 0.950 | 22.5 | 1.550 | 3.535 |
+| ss_bcs_hot | 0.755 | 36.2 | 1.182 | 2.724 |
+| ff_wcs_cold | 0.734 | 26.5 | 1.470 | 2.995 |
+| ff_wcs_hot | 0.589 | 16.5 | 1.107 | 2.329 |
+| tt_vdd_low | 0.734 | 37.7 | 1.247 | 2.773 |
+| tt_vddd_low | 0.735 | 33.2 | 1.336 | 2.879 |
+
+Both rows hold at every crossing. The ends of the range fall inside those of ff_cold and ss_hot (f0 from 0.952 to 1.844 MHz, f127 from 2.136 to 3.886 MHz), so the two sign-off extremes still set the range margin. The step comes closest to its limit at ss_bcs_cold, 0.950% from code 96, where the slow process meets the small passives and the top quarter runs near 3 MHz. The centre moves by about 3.5% with vdd from 1.08 to 1.32 V at tt.
+
+vcm generator, benches/blocks/vcm_check.sp (no row of its own):
+
+| Crossing | vcm (V) | Phase margin (deg) | Error (mV) | Start-up settling (us) |
+|---|---|---|---|---|
+| ff_hot_low | 0.630 | 50.5 | 1.86 | 1.95 |
+| ss_cold_high | 0.770 | 60.0 | 1.11 | 2.47 |
+| ss_bcs_cold | 0.630 | 53.7 | 1.11 | 2.30 |
+| ss_bcs_hot | 0.630 | 50.1 | 1.95 | 2.33 |
+| ff_wcs_cold | 0.770 | 59.9 | 1.09 | 2.27 |
+| ff_wcs_hot | 0.770 | 55.5 | 1.80 | 2.12 |
+| tt_vdd_low | 0.630 | 54.2 | 1.49 | 2.25 |
+| tt_vddd_low | 0.770 | 54.4 | 1.46 | 2.31 |
+
+Start-up, startup bench (row startup, at most 10 us):
+
+| Crossing | settle_us | vcm settling (us) | Node 2 settling (us) |
+|---|---|---|---|
+| ff_hot_low | 3.24 | 1.33 | 3.04 |
+| ss_cold_high | 4.07 | 2.88 | 4.01 |
+| ss_bcs_cold | 4.05 | 2.98 | 3.90 |
+| ss_bcs_hot | 3.93 | 2.68 | 3.77 |
+| ff_wcs_cold | 3.48 | 2.37 | 3.37 |
+| ff_wcs_hot | 3.42 | 1.99 | 3.17 |
+| tt_vdd_low | 3.77 | 2.58 | 3.61 |
+| tt_vddd_low | 3.64 | 2.51 | 3.57 |
+
+The row holds at every crossing, and the oscillator runs at each.
+
+The filter's common mode, cmfb bench (rows cmfb_stability and node1_common_mode): not measured at any crossing. The bench stops before simulating with "netlist: node 0 of xwfb is not on feedback", because nelif_cmd no longer holds the wire load xwfb that the bench's split of the feedback node lists. The error comes from the netlist, so it stops the bench at every corner (checked at tt), and tests/bench/cmfb.test fails on it too.
