@@ -30,6 +30,6 @@ The upper half now has a finer unit. A group of 12 units, steered by d6 between 
 | ss_cold | 0.708 | 32 | 36.9 | 1.239 | 2.738 |
 | ss_hot | 0.573 | 96 | 6.81 | 0.952 | 2.136 |
 
-tt now crosses 2.00 MHz between codes 60 and 61, ff_cold between 9 and 10 and ss_hot between 112 and 113, taken from the law and the measured centres on either side. ff_cold and ss_hot keep 7.8% and 6.8% of range margin on the schematic, which leaves about 5% after the 1.5% that the extracted core is expected to take.
+tt now crosses 2.00 MHz between codes 60 and 61, ff_cold between 9 and 10 and ss_hot between 112 and 113, taken from the law and the measured centres on either side. ff_cold and ss_hot keep 7.8% and 6.8% of range margin on the schematic. The extracted core lowers every centre, which widens ff_cold's margin and narrows ss_hot's, to about 5.3% if it takes the expected 1.5%.
 
 These are dac bench runs with signoff sim on 20 Dec 2026. The supply current of bias and DAC rose from 16.5 to 17.5 uA at tt (bias_dac_check, 20 Dec 2026), and vbn settles after the steps from codes 31, 63 and 95 within 2.5 us at the five corners (2.47 us at ss_hot from code 31, bias_dac_check with the corner's models).
