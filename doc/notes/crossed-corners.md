@@ -34,6 +34,21 @@ DAC, dac bench (rows dac_step, at most 1%, and dac_range, at least 2%):
 
 Both rows hold at every crossing. The ends of the range fall inside those of ff_cold and ss_hot (f0 from 0.952 to 1.844 MHz, f127 from 2.136 to 3.886 MHz), so the two sign-off extremes still set the range margin. The step comes closest to its limit at ss_bcs_cold, 0.950% from code 96, where the slow process meets the small passives and the top quarter runs near 3 MHz. The centre moves by about 3.5% with vdd from 1.08 to 1.32 V at tt.
 
+DAC with its bias, benches/blocks/bias_dac_check.sp (no row of its own). The DAC pin of the bias sits well above the 0.25 V from which the bias's outputs hold their current, the law rises at every code, and vbn settles within 2.5 us after the steps from codes 31, 63 and 95:
+
+| Crossing | ib_dac pin (V) | Span of iu | Falling steps | Bias output deviation, 0.25 V to vdd (%) | Bias and DAC supply (uA) | Slowest settling (us) |
+|---|---|---|---|---|---|---|
+| ff_hot_low | 0.714 | 3.73 | 0 | 0.92 | 17.6 | 2.49 |
+| ss_cold_high | 0.797 | 3.81 | 0 | 0.58 | 17.4 | 1.83 |
+| ss_bcs_cold | 0.558 | 3.89 | 0 | 0.54 | 17.4 | 1.87 |
+| ss_bcs_hot | 0.603 | 3.79 | 0 | 0.85 | 17.4 | 2.46 |
+| ff_wcs_cold | 0.905 | 3.82 | 0 | 0.62 | 17.5 | 1.86 |
+| ff_wcs_hot | 0.954 | 3.70 | 0 | 0.92 | 17.7 | 2.41 |
+| tt_vdd_low | 0.630 | 3.81 | 0 | 0.70 | 17.4 | 2.19 |
+| tt_vddd_low | 0.869 | 3.80 | 0 | 0.70 | 17.6 | 2.14 |
+
+The bias and the DAC hold no passives that set their law, so a crossing of passives alone repeats its sign-off corner here.
+
 vcm generator, benches/blocks/vcm_check.sp (no row of its own):
 
 | Crossing | vcm (V) | Phase margin (deg) | Error (mV) | Start-up settling (us) |
