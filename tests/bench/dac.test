@@ -104,8 +104,9 @@ test dac-6.4 {a zero target is refused} -body {
 
 # SWEEP RESOLUTION
 
-# The bench sweeps 500 points a decade from 0.4 to 8 MHz and takes the
-# centre from the interpolated -3 dB edges. A shifted Butterworth lowpass
+# The bench sweeps 500 points a decade on the grid that starts at 0.4 MHz,
+# over the full band to 8 MHz or a band cut from it, and takes the centre
+# from the interpolated -3 dB edges. A shifted Butterworth lowpass
 # of half-bandwidth 0.265 f has its edges at f -+ 0.265 f, so its centre is f.
 # A code step is about 0.75%, so the centre must hold to 0.05%.
 proc shifted_response {centre} {
