@@ -391,59 +391,7 @@ proc ::bench::search {deck dir {widen both}} {
     error "bench: the trim search failed with every numerical setting"
 }
 
-# DAC AND CMFB BENCHES
-
-# Largest centre step between adjacent codes and the margin by which codes
-# 0 and 127 span the target, both in percent of the target. A code whose
-# centre is undefined (an empty entry) gives the failing pair 100 and -100.
-proc ::bench::dac_figures {centres target_hz} {
-    if {[llength $centres] != 128} {
-        error "dac_figures: [llength $centres] centres, expected one for each of the 128 codes"
-    }
-    set target [meas::to_number $target_hz "dac_figures: target"]
-    if {$target <= 0} {
-        error "dac_figures: target $target_hz Hz is not positive"
-    }
-    set values {}
-    set missing {}
-    set code 0
-    foreach centre $centres {
-        if {$centre eq ""} {
-            lappend missing $code
-            lappend values ""
-        } else {
-            set value [meas::to_number $centre "dac_figures: centre of code $code"]
-            if {$value <= 0} {
-                error "dac_figures: centre of code $code ($centre Hz) is not positive"
-            }
-            lappend values $value
-        }
-        incr code
-    }
-    if {[llength $missing] > 0} {
-        return [dict create max_step_pct 100.0 range_margin_pct -100.0 \
-            largest_step_code "" reversals {} missing $missing]
-    }
-
-    set largest 0.0
-    set largest_code 0
-    set reversals {}
-    for {set code 1} {$code < 128} {incr code} {
-        set step [expr {[lindex $values $code] - [lindex $values $code-1]}]
-        if {$step < 0} {
-            lappend reversals [expr {$code - 1}]
-        }
-        if {abs($step) > $largest} {
-            set largest [expr {abs($step)}]
-            set largest_code [expr {$code - 1}]
-        }
-    }
-    set below [expr {$target - [lindex $values 0]}]
-    set above [expr {[lindex $values 127] - $target}]
-    return [dict create max_step_pct [expr {$largest / $target * 100.0}] \
-        range_margin_pct [expr {min($below, $above) / $target * 100.0}] \
-        largest_step_code $largest_code reversals $reversals missing {}]
-}
+# CODE CHANGES
 
 # Moves the bit sources to another code with alter, which needs no reset
 # between analyses and keeps the mismatch draws of the whole netlist.

@@ -1,107 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# LAWS
-
-# Exponential law of 0.75% a code from 1.25 MHz, the shape of the DAC
-proc exponential_law {first ratio} {
-    set centres {}
-    for {set code 0} {$code < 128} {incr code} {
-        lappend centres [expr {$first * pow($ratio, $code)}]
-    }
-    return $centres
-}
-
-# Uniform 10 kHz steps with one step of 30 kHz after the given code
-proc law_with_bump {code} {
-    set centres {}
-    set centre 1.3e6
-    for {set index 0} {$index < 128} {incr index} {
-        lappend centres $centre
-        set centre [expr {$centre + ($index == $code ? 30e3 : 10e3)}]
-    }
-    return $centres
-}
-
-# STEP AND RANGE
-
-test dac-1.1 {largest step of an exponential law is the last one} -body {
-    set result [bench::dac_figures [exponential_law 1.25e6 1.0075] 2e6]
-    list [dict get $result largest_step_code] \
-        [format %.4f [dict get $result max_step_pct]]
-} -result [list 126 [format %.4f [expr {1.25e6 * pow(1.0075, 126) * 0.0075 / 2e6 * 100}]]]
-
-test dac-1.2 {range margin of an exponential law is set by code 0} -body {
-    dict get [bench::dac_figures [exponential_law 1.25e6 1.0075] 2e6] range_margin_pct
-} -match relative -result [list [expr {min(2e6 - 1.25e6, 1.25e6 * pow(1.0075, 127) - 2e6) / 2e6 * 100}] 1e-9]
-
-test dac-2.1 {largest step early in the law} -body {
-    set result [bench::dac_figures [law_with_bump 10] 2e6]
-    list [dict get $result largest_step_code] [format %.3f [dict get $result max_step_pct]]
-} -result {10 1.500}
-
-test dac-2.2 {largest step late in the law} -body {
-    set result [bench::dac_figures [law_with_bump 120] 2e6]
-    list [dict get $result largest_step_code] [format %.3f [dict get $result max_step_pct]]
-} -result {120 1.500}
-
-test dac-3.1 {range margin set by code 0} -body {
-    set centres [lreplace [law_with_bump 200] 127 127 2.8e6]
-    dict get [bench::dac_figures $centres 2e6] range_margin_pct
-} -match relative -result {35.0 1e-9}
-
-test dac-3.2 {range margin set by code 127} -body {
-    set centres [lreplace [law_with_bump 200] 0 0 1.0e6]
-    set centres [lreplace $centres 127 127 2.1e6]
-    dict get [bench::dac_figures $centres 2e6] range_margin_pct
-} -match relative -result {5.0 1e-9}
-
-test dac-3.3 {a law that misses the target has a negative margin} -body {
-    set centres [lreplace [law_with_bump 200] 127 127 1.9e6]
-    dict get [bench::dac_figures $centres 2e6] range_margin_pct
-} -match relative -result {-5.0 1e-9}
-
-test dac-4.1 {a falling step is counted by its size and listed} -body {
-    set centres {}
-    foreach centre [law_with_bump 200] {
-        lappend centres [expr {[llength $centres] > 50 ? $centre - 35e3 : $centre}]
-    }
-    set result [bench::dac_figures $centres 2e6]
-    list [dict get $result reversals] [dict get $result largest_step_code] \
-        [format %.3f [dict get $result max_step_pct]]
-} -result {50 50 1.250}
-
-# UNDEFINED CENTRES
-
-test dac-5.1 {a code without a centre gives the failing pair} -body {
-    set centres [lreplace [exponential_law 1.25e6 1.0075] 40 40 ""]
-    set result [bench::dac_figures $centres 2e6]
-    list [dict get $result max_step_pct] [dict get $result range_margin_pct] [dict get $result missing]
-} -result {100.0 -100.0 40}
-
-test dac-5.2 {codes 0 and 127 without a centre} -body {
-    set centres [lreplace [exponential_law 1.25e6 1.0075] 0 0 ""]
-    set centres [lreplace $centres 127 127 ""]
-    dict get [bench::dac_figures $centres 2e6] missing
-} -result {0 127}
-
-# BAD INPUT
-
-test dac-6.1 {127 centres are refused} -body {
-    bench::dac_figures [lrange [exponential_law 1.25e6 1.0075] 1 end] 2e6
-} -returnCodes error -result {dac_figures: 127 centres, expected one for each of the 128 codes}
-
-test dac-6.2 {a garbled centre is refused} -body {
-    bench::dac_figures [lreplace [exponential_law 1.25e6 1.0075] 7 7 1.9MHz] 2e6
-} -returnCodes error -match glob -result {*centre of code 7*not a number}
-
-test dac-6.3 {a negative centre is refused} -body {
-    bench::dac_figures [lreplace [exponential_law 1.25e6 1.0075] 7 7 -1e6] 2e6
-} -returnCodes error -match glob -result {*centre of code 7 * is not positive}
-
-test dac-6.4 {a zero target is refused} -body {
-    bench::dac_figures [exponential_law 1.25e6 1.0075] 0
-} -returnCodes error -match glob -result {*not positive}
-
 # SWEEP RESOLUTION
 
 # The bench sweeps 500 points a decade on the grid that starts at 0.4 MHz,
