@@ -1,65 +1,97 @@
-.subckt nelif_comp outp outn inp inn thhi thlo ib vdd vss
-* outp rises when inp - inn exceeds thhi - thlo and falls when it drops
-* below thlo - thhi
+.subckt nelif_comp outp outn inp inn nbias vdd vss
+* outp is high while inp is above inn
 
-* BIAS
-xpref ib ib vdd vdd sg13_lv_pmos w=4u l=1u ng=4
-xpcopy nbias ib vdd vdd sg13_lv_pmos w=4u l=1u ng=4
-xnref nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=2
+* PREAMPLIFIER
+* Four resistor-loaded stages on tails copied from the constant-gm bias:
+* the gain of a stage is a ratio of rppd values, its delay R times C.
+* The first pair is wide because its input sits at vcm, which leaves its
+* tail 0.1 V at ss_cold. Its cascodes keep the stage's swing off the
+* reference input, whose kick on a 2 kOhm tap made the comparator chatter.
+xin1a c1n inp tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4
+xin1b c1p inn tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4
+xcas1a s1n vdd c1n vss sg13_lv_nmos w=4u l=0.13u ng=2
+xcas1b s1p vdd c1p vss sg13_lv_nmos w=4u l=0.13u ng=2
+xtail1 tail1 nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3                ; 3 units, 16 uA at tt
+xload1a vdd s1n vss rppd w=0.5u l=52u                                    ; 27 kOhm, gain near 3
+xload1b vdd s1p vss rppd w=0.5u l=52u
 
-* FIRST STAGE
-* The integrator pair is summed with one of two threshold pairs. The output
-* steers their tails, so the threshold flips with no switch on the ladder
-* and the flip itself speeds the transition.
-xint1 s1n inp taila vss sg13_lv_nmos w=4u l=0.3u ng=2
-xint2 s1p inn taila vss sg13_lv_nmos w=4u l=0.3u ng=2
-xtaila taila nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
-xup1 s1p thhi tailup vss sg13_lv_nmos w=4u l=0.3u ng=2
-xup2 s1n thlo tailup vss sg13_lv_nmos w=4u l=0.3u ng=2
-xdown1 s1p thlo taildown vss sg13_lv_nmos w=4u l=0.3u ng=2
-xdown2 s1n thhi taildown vss sg13_lv_nmos w=4u l=0.3u ng=2
-xswup tailup outn tailb vss sg13_lv_nmos w=2u l=0.3u
-xswdown taildown outp tailb vss sg13_lv_nmos w=2u l=0.3u
-xtailb tailb nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
-xd1n s1n s1n vdd vdd sg13_lv_pmos w=2u l=0.3u ng=2
-xd1p s1p s1p vdd vdd sg13_lv_pmos w=2u l=0.3u ng=2
-xc1n s1n s1p vdd vdd sg13_lv_pmos w=1u l=0.3u ng=2
-xc1p s1p s1n vdd vdd sg13_lv_pmos w=1u l=0.3u ng=2
+xin2a s2n s1p tail2 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xin2b s2p s1n tail2 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xtail2 tail2 nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+xload2a vdd s2n vss rppd w=0.5u l=52u
+xload2b vdd s2p vss rppd w=0.5u l=52u
 
-* SECOND STAGE
-xa2n s2n s1p tail2 vss sg13_lv_nmos w=4u l=0.3u ng=2
-xa2p s2p s1n tail2 vss sg13_lv_nmos w=4u l=0.3u ng=2
-xtail2 tail2 nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
-xd2n s2n s2n vdd vdd sg13_lv_pmos w=2u l=0.3u ng=2
-xd2p s2p s2p vdd vdd sg13_lv_pmos w=2u l=0.3u ng=2
-xc2n s2n s2p vdd vdd sg13_lv_pmos w=1u l=0.3u ng=2
-xc2p s2p s2n vdd vdd sg13_lv_pmos w=1u l=0.3u ng=2
+xin3a s3n s2p tail3 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xin3b s3p s2n tail3 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xtail3 tail3 nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+xload3a vdd s3n vss rppd w=0.5u l=52u
+xload3b vdd s3p vss rppd w=0.5u l=52u
 
-* THIRD STAGE
-xa3m mirror s2p tail3 vss sg13_lv_nmos w=2u l=0.3u ng=2
-xa3s single s2n tail3 vss sg13_lv_nmos w=2u l=0.3u ng=2
-xtail3 tail3 nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
-xmir1 mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.3u ng=2
-xmir2 single mirror vdd vdd sg13_lv_pmos w=2u l=0.3u ng=2
+xin4a s4n s3p tail4 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xin4b s4p s3n tail4 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xtail4 tail4 nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+xload4a vdd s4n vss rppd w=0.5u l=52u
+xload4b vdd s4p vss rppd w=0.5u l=52u
 
-* OUTPUT INVERTERS
-xinv1n outn single vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv1p outn single vdd vdd sg13_lv_pmos w=1u l=0.13u
-xinv2n outp outn vss vss sg13_lv_nmos w=1u l=0.13u
-xinv2p outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u
+* CURRENT COMPARATOR
+* A symmetrical OTA with two complementary outputs: each rests at neither
+* rail only while the two branch currents are equal, so it needs no level
+* matched to the inverters, and the two output paths have equal delay.
+xin5a branchp s4p tail5 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xin5b branchn s4n tail5 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xtail5 tail5 nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+xdiodep branchp branchp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdioden branchn branchn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsourcep high branchp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsourcen low branchn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xturnp turnp branchp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xturnn turnn branchn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xturnp_diode turnp turnp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xturnn_diode turnn turnn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsinkp low turnp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsinkn high turnn vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-xw1n s1n vss cparasitic c=10f
-xw1p s1p vss cparasitic c=10f
-xw2n s2n vss cparasitic c=10f
-xw2p s2p vss cparasitic c=10f
-xwsingle single vss cparasitic c=5f
-xwoutn outn vss cparasitic c=5f
-xwoutp outp vss cparasitic c=8f
-xwtaila taila vss cparasitic c=5f
-xwtailup tailup vss cparasitic c=5f
-xwtaildown taildown vss cparasitic c=5f
-xwtailb tailb vss cparasitic c=5f
-xwtail2 tail2 vss cparasitic c=5f
-xwtail3 tail3 vss cparasitic c=5f
-xwnbias nbias vss cparasitic c=5f
+* OUTPUTS
+* high rises and low falls while inp is above inn. A weak latch across the
+* outputs keeps their edges together, so that the threshold switches put
+* opposite kicks on the reference at once.
+xinv1n highb high vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv1p highb high vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv2n outp highb vss vss sg13_lv_nmos w=1u l=0.13u
+xinv2p outp highb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xinv3n lowb low vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv3p lowb low vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv4n outn lowb vss vss sg13_lv_nmos w=1u l=0.13u
+xinv4p outn lowb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlatch1n outp outn vss vss sg13_lv_nmos w=0.3u l=0.13u
+xlatch1p outp outn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xlatch2n outn outp vss vss sg13_lv_nmos w=0.3u l=0.13u
+xlatch2p outn outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* WIRE LOADS
+xwire_s1n s1n vss cparasitic c=3f
+xwire_s1p s1p vss cparasitic c=3f
+xwire_s2n s2n vss cparasitic c=3f
+xwire_s2p s2p vss cparasitic c=3f
+xwire_s3n s3n vss cparasitic c=3f
+xwire_s3p s3p vss cparasitic c=3f
+xwire_s4n s4n vss cparasitic c=3f
+xwire_s4p s4p vss cparasitic c=3f
+xwire_branchp branchp vss cparasitic c=1f
+xwire_branchn branchn vss cparasitic c=1f
+xwire_turnp turnp vss cparasitic c=1f
+xwire_turnn turnn vss cparasitic c=1f
+xwire_high high vss cparasitic c=2f
+xwire_low low vss cparasitic c=2f
+xwire_highb highb vss cparasitic c=1f
+xwire_lowb lowb vss cparasitic c=1f
+xwire_outp outp vss cparasitic c=3f
+xwire_outn outn vss cparasitic c=3f
+xwire_tail1 tail1 vss cparasitic c=2f
+xwire_c1n c1n vss cparasitic c=1f
+xwire_c1p c1p vss cparasitic c=1f
+xwire_tail2 tail2 vss cparasitic c=2f
+xwire_tail3 tail3 vss cparasitic c=2f
+xwire_tail4 tail4 vss cparasitic c=2f
+xwire_tail5 tail5 vss cparasitic c=2f
 .ends nelif_comp

@@ -1,35 +1,43 @@
 .subckt nelif_osc osc vcm vcas vbn ladtop ladbot ibcmp vdd vss
 
 * LADDER
-* 2 uA from the bias block through one ladder whose middle is vcm, so that
-* only resistor ratios set Vd/Vh. The ends are the thresholds (Vh = 66 mV),
-* the inner taps the drive (Vd = 40 mV). The outer segments also absorb the
-* nominal comparator and switch delay at 27 C.
-xrhi ladtop drivehi vss rppd w=0.5u l=12.4u
-xrdhi drivehi vcm vss rppd w=0.5u l=19.5u
-xrdlo vcm drivelo vss rppd w=0.5u l=19.5u
-xrlo drivelo ladbot vss rppd w=0.5u l=12.4u
+* One ladder centred on vcm sets both the drive (inner taps, Vd) and the
+* thresholds (ends, Vh/2 against vcm on the integrator's positive side),
+* so only resistor ratios set Vd/Vh. The drive taps are 1.5 kOhm, so that
+* the OTA input settles in a fraction of a ns.
+xrhi ladtop drivehi vss rppd w=2u l=6.44u
+xrdhi drivehi vcm vss rppd w=2u l=11.5u
+xrdlo vcm drivelo vss rppd w=2u l=11.5u
+xrlo drivelo ladbot vss rppd w=2u l=6.44u
 
 * DRIVE SWITCHES
-* While q is low the ramp rises toward +Vh, while high it falls to -Vh.
-* Wide devices keep the gate charge of the OTA pair a few ns at 1.08 V and
-* -40 C, where the NMOS half barely conducts at vcm.
-xsdp1 drivep qb drivehi vss sg13_lv_nmos w=2u l=0.13u
-xsdp1p drivep q drivehi vdd sg13_lv_pmos w=6u l=0.13u
-xsdp2 drivep q drivelo vss sg13_lv_nmos w=2u l=0.13u
-xsdp2p drivep qb drivelo vdd sg13_lv_pmos w=6u l=0.13u
-xsdn1 driven q drivehi vss sg13_lv_nmos w=2u l=0.13u
-xsdn1p driven qb drivehi vdd sg13_lv_pmos w=6u l=0.13u
-xsdn2 driven qb drivelo vss sg13_lv_nmos w=2u l=0.13u
-xsdn2p driven q drivelo vdd sg13_lv_pmos w=6u l=0.13u
+* While q is low the ramp rises toward the upper threshold, while high it
+* falls to the lower one. Every gate of q faces one of qb of equal area on
+* each drive node, so that their kicks cancel instead of moving vcm.
+xsdp1 drivep qb drivehi vss sg13_lv_nmos w=3u l=0.13u
+xsdp1p drivep q drivehi vdd sg13_lv_pmos w=3u l=0.13u
+xsdp2 drivep q drivelo vss sg13_lv_nmos w=3u l=0.13u
+xsdp2p drivep qb drivelo vdd sg13_lv_pmos w=3u l=0.13u
+xsdn1 driven q drivehi vss sg13_lv_nmos w=3u l=0.13u
+xsdn1p driven qb drivehi vdd sg13_lv_pmos w=3u l=0.13u
+xsdn2 driven qb drivelo vss sg13_lv_nmos w=3u l=0.13u
+xsdn2p driven q drivelo vdd sg13_lv_pmos w=3u l=0.13u
+
+* THRESHOLD SWITCHES
+* The comparator's reference gate takes the upper threshold while q is low
+* and the lower one while q is high. One input pair serves both trip
+* points, so its offset moves them alike and the period keeps it out.
+* Equal gate areas, so that the kicks of q and qb cancel on ref.
+xsrh ref qb ladtop vss sg13_lv_nmos w=0.5u l=0.13u
+xsrhp ref q ladtop vdd sg13_lv_pmos w=0.5u l=0.13u
+xsrl ref q ladbot vss sg13_lv_nmos w=0.5u l=0.13u
+xsrlp ref qb ladbot vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * INTEGRATOR
-* Twice the input OTA on half of a filter node's capacitance, built the same
-* way (1.91 pF floating, 0.5 pF from each side to ground), so gm/C is twice
-* the input integrator's and Vd/Vh sits near 0.6. Vd is 40 mV: an OTA offset
-* Vos slows the ramp by 1/(1-(Vos/Vd)^2), and the 24 fingers keep 2 sigma of
-* offset near 2 mV, 0.3% of the period.
-xota intp intn drivep driven vbn vbposc vcas vdd vss nelif_ota n=24
+* A copy of the filter's cross OTA on half of a filter node's capacitance,
+* built the same way: 1.91 pF floating as two swapped-plate MIMs and
+* 0.5 pF from each side to ground.
+xota intp intn drivep driven vbn vbposc vcas vdd vss nelif_ota n=19
 xcapa intp intn cap_cmim w=25.2u l=25.2u
 xcapb intn intp cap_cmim w=25.2u l=25.2u
 xcapgp intp vss cap_cmim w=18.2u l=18.2u
@@ -37,17 +45,25 @@ xcapgn intn vss cap_cmim w=18.2u l=18.2u
 xcmd intp intn vcm vbn vcas vdd vss nelif_cmd
 
 * COMPARATOR
-xcomp q qb intp intn ladtop ladbot ibcmp vdd vss nelif_comp
+xcgm nbias ibcmp vdd vss nelif_cgm
+xcomp q qb intp ref nbias vdd vss nelif_comp
 xbufn oscb q vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbufp oscb q vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoutn osc oscb vss vss sg13_lv_nmos w=1u l=0.13u
 xoutp osc oscb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * WIRE LOADS
-xwintp intp vss cparasitic c=25f
-xwintn intn vss cparasitic c=25f
-xwdp drivep vss cparasitic c=5f
-xwdn driven vss cparasitic c=5f
-xwq q vss cparasitic c=10f
-xwqb qb vss cparasitic c=10f
+* OTA outputs (2 fF and 0.5 fF a finger), MIM plates and routes at half of
+* a filter node's, the detector's sense taps
+xwire_ota_p intp vss cparasitic c=11.5f
+xwire_ota_n intn vss cparasitic c=11.5f
+xwire_node_p intp vss cparasitic c=12.5f
+xwire_node_n intn vss cparasitic c=12.5f
+xwire_cmd_p intp vss cparasitic c=3f
+xwire_cmd_n intn vss cparasitic c=3f
+xwire_drivep drivep vss cparasitic c=5f
+xwire_driven driven vss cparasitic c=5f
+xwire_ref ref vss cparasitic c=3f
+xwire_q q vss cparasitic c=10f
+xwire_qb qb vss cparasitic c=10f
 .ends nelif_osc
