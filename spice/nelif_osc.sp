@@ -33,6 +33,11 @@ xsrhp ref q ladtop vdd sg13_lv_pmos w=0.5u l=0.13u
 xsrl ref q ladbot vss sg13_lv_nmos w=0.5u l=0.13u
 xsrlp ref qb ladbot vdd sg13_lv_pmos w=0.5u l=0.13u
 
+* 0.2 pF holds ref within a few mV while q and qb cross. Without it the
+* switches' kick, 25 mV for 0.1 ns, came ahead of the new threshold and
+* the comparator chattered at ss_cold and ff_hot.
+xcapref ref vss cap_cmim w=11.5u l=11.5u
+
 * INTEGRATOR
 * A copy of the filter's cross OTA on half of a filter node's capacitance,
 * built the same way: 1.91 pF floating as two swapped-plate MIMs and
