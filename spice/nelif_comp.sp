@@ -34,39 +34,35 @@ xload4a vdd s4n vss rppd w=0.5u l=52u
 xload4b vdd s4p vss rppd w=0.5u l=52u
 
 * CURRENT COMPARATOR
-* A symmetrical OTA with two complementary outputs: each rests at neither
-* rail only while the two branch currents are equal, so it needs no level
-* matched to the inverters, and the two output paths have equal delay.
+* A symmetrical OTA: high rests at neither rail only while the two branch
+* currents are equal, so it needs no level matched to the inverters.
 xin5a branchp s4p tail5 vss sg13_lv_nmos w=2u l=0.13u ng=2
 xin5b branchn s4n tail5 vss sg13_lv_nmos w=2u l=0.13u ng=2
 xtail5 tail5 nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3
 xdiodep branchp branchp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdioden branchn branchn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xsourcep high branchp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xsourcen low branchn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xturnp turnp branchp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xturnn turnn branchn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xturnp_diode turnp turnp vss vss sg13_lv_nmos w=0.5u l=0.13u
-xturnn_diode turnn turnn vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsinkp low turnp vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsinkn high turnn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsource high branchp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xturn turn branchn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xturn_diode turn turn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsink high turn vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * OUTPUTS
-* high rises and low falls while inp is above inn. A weak latch across the
-* outputs keeps their edges together, so that the threshold switches put
-* opposite kicks on the reference at once.
+* outn is the inverse of outp through one inverter. Two separate paths
+* from the comparator left both high for 1 ns at ss_cold, and every drive
+* switch then kicked the OTA inputs the same way, which moved the
+* integrator's common mode by 9 mV.
 xinv1n highb high vss vss sg13_lv_nmos w=0.5u l=0.13u
 xinv1p highb high vdd vdd sg13_lv_pmos w=1u l=0.13u
-xinv2n outp highb vss vss sg13_lv_nmos w=1u l=0.13u
-xinv2p outp highb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xinv3n lowb low vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv3p lowb low vdd vdd sg13_lv_pmos w=1u l=0.13u
-xinv4n outn lowb vss vss sg13_lv_nmos w=1u l=0.13u
-xinv4p outn lowb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xlatch1n outp outn vss vss sg13_lv_nmos w=0.3u l=0.13u
-xlatch1p outp outn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xlatch2n outn outp vss vss sg13_lv_nmos w=0.3u l=0.13u
-xlatch2p outn outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xinv2n outp highb vss vss sg13_lv_nmos w=2u l=0.13u
+xinv2p outp highb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xinv3n outn outp vss vss sg13_lv_nmos w=2u l=0.13u
+xinv3p outn outp vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* HOLD
+* Each edge of outp puts 25 fC back onto high, which holds the decision
+* for about 3 ns against the tail current while the switches kick the
+* reference and the OTA inputs. It leaves no static hysteresis.
+xhold outp high cap_cmim w=4u l=4u
 
 * WIRE LOADS
 xwire_s1n s1n vss cparasitic c=3f
@@ -79,12 +75,9 @@ xwire_s4n s4n vss cparasitic c=3f
 xwire_s4p s4p vss cparasitic c=3f
 xwire_branchp branchp vss cparasitic c=1f
 xwire_branchn branchn vss cparasitic c=1f
-xwire_turnp turnp vss cparasitic c=1f
-xwire_turnn turnn vss cparasitic c=1f
+xwire_turn turn vss cparasitic c=1f
 xwire_high high vss cparasitic c=2f
-xwire_low low vss cparasitic c=2f
 xwire_highb highb vss cparasitic c=1f
-xwire_lowb lowb vss cparasitic c=1f
 xwire_outp outp vss cparasitic c=3f
 xwire_outn outn vss cparasitic c=3f
 xwire_tail1 tail1 vss cparasitic c=2f

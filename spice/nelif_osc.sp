@@ -10,28 +10,35 @@ xrdhi drivehi vcm vss rppd w=2u l=11.5u
 xrdlo vcm drivelo vss rppd w=2u l=11.5u
 xrlo drivelo ladbot vss rppd w=2u l=6.44u
 
+* The threshold taps take the switches' charge on 0.5 pF each instead of
+* passing it to the bias mirrors, whose gate line iref stopped the trim
+* search on 'timestep too small' without them.
+xcaptop ladtop vss cap_cmim w=18.2u l=18.2u
+xcapbot ladbot vss cap_cmim w=18.2u l=18.2u
+
 * DRIVE SWITCHES
 * While q is low the ramp rises toward the upper threshold, while high it
 * falls to the lower one. Every gate of q faces one of qb of equal area on
 * each drive node, so that their kicks cancel instead of moving vcm.
-xsdp1 drivep qb drivehi vss sg13_lv_nmos w=3u l=0.13u
-xsdp1p drivep q drivehi vdd sg13_lv_pmos w=3u l=0.13u
-xsdp2 drivep q drivelo vss sg13_lv_nmos w=3u l=0.13u
-xsdp2p drivep qb drivelo vdd sg13_lv_pmos w=3u l=0.13u
-xsdn1 driven q drivehi vss sg13_lv_nmos w=3u l=0.13u
-xsdn1p driven qb drivehi vdd sg13_lv_pmos w=3u l=0.13u
-xsdn2 driven qb drivelo vss sg13_lv_nmos w=3u l=0.13u
-xsdn2p driven q drivelo vdd sg13_lv_pmos w=3u l=0.13u
+xsdp1 drivep qb drivehi vss sg13_lv_nmos w=6u l=0.13u
+xsdp1p drivep q drivehi vdd sg13_lv_pmos w=6u l=0.13u
+xsdp2 drivep q drivelo vss sg13_lv_nmos w=6u l=0.13u
+xsdp2p drivep qb drivelo vdd sg13_lv_pmos w=6u l=0.13u
+xsdn1 driven q drivehi vss sg13_lv_nmos w=6u l=0.13u
+xsdn1p driven qb drivehi vdd sg13_lv_pmos w=6u l=0.13u
+xsdn2 driven qb drivelo vss sg13_lv_nmos w=6u l=0.13u
+xsdn2p driven q drivelo vdd sg13_lv_pmos w=6u l=0.13u
 
 * THRESHOLD SWITCHES
 * The comparator's reference gate takes the upper threshold while q is low
 * and the lower one while q is high. One input pair serves both trip
 * points, so its offset moves them alike and the period keeps it out.
-* Equal gate areas, so that the kicks of q and qb cancel on ref.
-xsrh ref qb ladtop vss sg13_lv_nmos w=0.5u l=0.13u
-xsrhp ref q ladtop vdd sg13_lv_pmos w=0.5u l=0.13u
-xsrl ref q ladbot vss sg13_lv_nmos w=0.5u l=0.13u
-xsrlp ref qb ladbot vdd sg13_lv_pmos w=0.5u l=0.13u
+* Equal gate areas, so that the kicks of q and qb cancel on ref. Both
+* halves of a gate barely conduct at vcm at ss_cold, which sets the width.
+xsrh ref qb ladtop vss sg13_lv_nmos w=4u l=0.13u
+xsrhp ref q ladtop vdd sg13_lv_pmos w=4u l=0.13u
+xsrl ref q ladbot vss sg13_lv_nmos w=4u l=0.13u
+xsrlp ref qb ladbot vdd sg13_lv_pmos w=4u l=0.13u
 
 * 0.2 pF holds ref within a few mV while q and qb cross. Without it the
 * switches' kick, 25 mV for 0.1 ns, came ahead of the new threshold and
