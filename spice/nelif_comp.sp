@@ -59,10 +59,11 @@ xinv3n outn outp vss vss sg13_lv_nmos w=2u l=0.13u
 xinv3p outn outp vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * HOLD
-* Each edge of outp puts 25 fC back onto high, which holds the decision
-* for about 3 ns against the tail current while the switches kick the
-* reference and the OTA inputs. It leaves no static hysteresis.
-xhold outp high cap_cmim w=4u l=4u
+* Each edge of outp puts 10 fC back onto high, which holds the decision
+* for about 1 ns against the tail current while the switches kick the
+* reference and the OTA inputs. It leaves no static hysteresis. Without it
+* the comparator chattered at ss_cold and ff_hot.
+xhold outp high cap_cmim w=2.6u l=2.6u
 
 * WIRE LOADS
 xwire_s1n s1n vss cparasitic c=3f

@@ -5,10 +5,10 @@
 * thresholds (ends, Vh/2 against vcm on the integrator's positive side),
 * so only resistor ratios set Vd/Vh. The drive taps are 1.5 kOhm, so that
 * the OTA input settles in a fraction of a ns.
-xrhi ladtop drivehi vss rppd w=2u l=6.44u
+xrhi ladtop drivehi vss rppd w=2u l=4.7u
 xrdhi drivehi vcm vss rppd w=2u l=11.5u
 xrdlo vcm drivelo vss rppd w=2u l=11.5u
-xrlo drivelo ladbot vss rppd w=2u l=6.44u
+xrlo drivelo ladbot vss rppd w=2u l=4.7u
 
 * The threshold taps take the switches' charge on 0.5 pF each instead of
 * passing it to the bias mirrors, whose gate line iref stopped the trim
