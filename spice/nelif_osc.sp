@@ -6,29 +6,29 @@
 * so only resistor ratios set Vd/Vh. The drive taps are 1.5 kOhm, so that
 * the OTA input settles in a fraction of a ns. Every segment is one unit
 * (190 Ohm), because rppd heads of unequal segments moved the ratio by
-* 1.8% between ss and ff.
-xupper1 ladtop upper1 vss rppd w=2u l=1.2u
-xupper2 upper1 upper2 vss rppd w=2u l=1.2u
-xupper3 upper2 drivehi vss rppd w=2u l=1.2u
-xdrivehigh1 drivehi drivehigh1 vss rppd w=2u l=1.2u
-xdrivehigh2 drivehigh1 drivehigh2 vss rppd w=2u l=1.2u
-xdrivehigh3 drivehigh2 drivehigh3 vss rppd w=2u l=1.2u
-xdrivehigh4 drivehigh3 drivehigh4 vss rppd w=2u l=1.2u
-xdrivehigh5 drivehigh4 drivehigh5 vss rppd w=2u l=1.2u
-xdrivehigh6 drivehigh5 drivehigh6 vss rppd w=2u l=1.2u
-xdrivehigh7 drivehigh6 drivehigh7 vss rppd w=2u l=1.2u
-xdrivehigh8 drivehigh7 vcm vss rppd w=2u l=1.2u
-xdrivelow1 vcm drivelow1 vss rppd w=2u l=1.2u
-xdrivelow2 drivelow1 drivelow2 vss rppd w=2u l=1.2u
-xdrivelow3 drivelow2 drivelow3 vss rppd w=2u l=1.2u
-xdrivelow4 drivelow3 drivelow4 vss rppd w=2u l=1.2u
-xdrivelow5 drivelow4 drivelow5 vss rppd w=2u l=1.2u
-xdrivelow6 drivelow5 drivelow6 vss rppd w=2u l=1.2u
-xdrivelow7 drivelow6 drivelow7 vss rppd w=2u l=1.2u
-xdrivelow8 drivelow7 drivelo vss rppd w=2u l=1.2u
-xlower1 drivelo lower1 vss rppd w=2u l=1.2u
-xlower2 lower1 lower2 vss rppd w=2u l=1.2u
-xlower3 lower2 ladbot vss rppd w=2u l=1.2u
+* 1.8% between ss and ff, and each unit is 10 um2 for matching.
+xupper1 ladtop upper1 vss rppd w=4u l=2.6u
+xupper2 upper1 upper2 vss rppd w=4u l=2.6u
+xupper3 upper2 drivehi vss rppd w=4u l=2.6u
+xdrivehigh1 drivehi drivehigh1 vss rppd w=4u l=2.6u
+xdrivehigh2 drivehigh1 drivehigh2 vss rppd w=4u l=2.6u
+xdrivehigh3 drivehigh2 drivehigh3 vss rppd w=4u l=2.6u
+xdrivehigh4 drivehigh3 drivehigh4 vss rppd w=4u l=2.6u
+xdrivehigh5 drivehigh4 drivehigh5 vss rppd w=4u l=2.6u
+xdrivehigh6 drivehigh5 drivehigh6 vss rppd w=4u l=2.6u
+xdrivehigh7 drivehigh6 drivehigh7 vss rppd w=4u l=2.6u
+xdrivehigh8 drivehigh7 vcm vss rppd w=4u l=2.6u
+xdrivelow1 vcm drivelow1 vss rppd w=4u l=2.6u
+xdrivelow2 drivelow1 drivelow2 vss rppd w=4u l=2.6u
+xdrivelow3 drivelow2 drivelow3 vss rppd w=4u l=2.6u
+xdrivelow4 drivelow3 drivelow4 vss rppd w=4u l=2.6u
+xdrivelow5 drivelow4 drivelow5 vss rppd w=4u l=2.6u
+xdrivelow6 drivelow5 drivelow6 vss rppd w=4u l=2.6u
+xdrivelow7 drivelow6 drivelow7 vss rppd w=4u l=2.6u
+xdrivelow8 drivelow7 drivelo vss rppd w=4u l=2.6u
+xlower1 drivelo lower1 vss rppd w=4u l=2.6u
+xlower2 lower1 lower2 vss rppd w=4u l=2.6u
+xlower3 lower2 ladbot vss rppd w=4u l=2.6u
 
 * The threshold taps take the switches' charge on 0.5 pF each instead of
 * passing it to the bias mirrors, whose gate line iref stopped the trim

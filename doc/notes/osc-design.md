@@ -1,0 +1,62 @@
+# Relaxation oscillator
+
+The oscillator is a copy of the filter's cross OTA (nelif_ota, n = 19) integrating onto half of a filter node's capacitance: 1.91 pF floating as two swapped-plate MIMs and 0.5 pF from each side to ground, with its own detector (nelif_cmd). Switches driven by the comparator apply ±Vd to the OTA input, and the comparator reverses the drive when the integrator's positive side reaches a threshold tap. The loop tunes the OTA's current until the oscillator runs at 4 MHz, which puts the filter centre at ω_x·Vd/(2·Vh).
+
+| Block | Cell | Contents |
+|---|---|---|
+| integrator | nelif_osc | nelif_ota n = 19, half-node MIMs, nelif_cmd, estimated wire loads |
+| ladder | nelif_osc | 22 equal rppd units on a 4.5 uA source and sink from nelif_bias, centred on vcm |
+| drive and threshold switches | nelif_osc | transmission gates of equal NMOS and PMOS area on q and qb |
+| comparator | nelif_comp | one input pair, four resistor-loaded stages, a current comparator, output inverters, hold capacitor |
+| comparator bias | nelif_cgm | beta multiplier on an rppd resistor, tail diode, start-up |
+
+## Drive and thresholds
+
+The ladder runs from ladtop through 3 + 8 units to vcm and on through 8 + 3 units to ladbot, so Vd (between the inner taps) and the thresholds (the ends, against vcm) are ratios of equal units. The drive taps are about 1.5 kOhm. Unequal segments moved the ratio by 1.8% between ss and ff through the rppd heads, so every segment is one unit (w = 2 um, l = 1.2 um).
+
+The comparator compares the integrator's positive side against a reference gate, ref, that the comparator's own outputs switch to ladtop while the ramp rises and to ladbot while it falls. One input pair sees both trip points, so its offset, and that of every later stage, moves both alike and leaves the swing, and so the period, unchanged. The integrator's common mode sits about 19 mV below vcm at tt for the same reason it does no harm.
+
+The ladder's outer units were trimmed so that the tuned centre at tt lands on 2.00 MHz with the comparator's own delay included; the drive and threshold ratio is therefore not the ideal 0.64.
+
+## Large-signal gm and Vd
+
+The loop tunes the OTA's current at ±Vd while the filter runs on its small-signal gm, so Vd was chosen from a dc sweep of the n = 19 OTA alone (nelif_bias, nelif_dac, nelif_vcm, nelif_casbias; inputs at vcm ± Vd/2, outputs held at vcm), at each corner's expected lock code. The compression is 1 − I(Vd)/(gm0·Vd), in percent (ngspice dc sweeps outside signoff, 20 Dec 2026).
+
+| Corner | Code | gm0 (uS) | 10 mV | 13.7 mV | 15 mV | 20 mV | 40 mV |
+|---|---|---|---|---|---|---|---|
+| tt | 69 | 56.2 | 0.14 | 0.26 | 0.31 | 0.54 | 2.16 |
+| ss_cold | 94 | 67.2 | 0.16 | 0.30 | 0.36 | 0.64 | 2.53 |
+| ss_hot | 126 | 63.7 | 0.06 | 0.11 | 0.13 | 0.23 | 0.94 |
+| ff_cold | 13 | 50.3 | 0.32 | 0.60 | 0.72 | 1.27 | 4.97 |
+| ff_hot | 52 | 48.7 | 0.12 | 0.22 | 0.26 | 0.46 | 1.85 |
+| spread | | | 0.26 | 0.49 | 0.58 | 1.04 | 4.03 |
+
+Vd is 13.7 mV at tt, where the spread over the corners is 0.49%. The ladder current comes from the 10 uA reference, so Vd follows the rppd corner (12.2 mV at ff_cold, 15.1 mV at ss_hot), which the table's spread covers.
+
+A smaller Vd costs mismatch. The OTA's input offset slows the ramp by 1/(1 − (Vos/Vd)²), which no loop sees, since the filter runs on gm alone. Over seeds 1 to 20 at tt (same sweep deck, mismatch on) the OTA's offset had a sigma of 0.95 mV and a largest value of 1.97 mV, which gives 0.5% of period sigma and 1.8% in the worst seed at 15 mV, and more below it.
+
+## Comparator
+
+Four stages of NMOS pairs on rppd loads (27 kOhm) give about 80 before a symmetrical OTA turns the difference into a current; that current swings the output node, high, which rests at neither rail only at balance and so needs no level matched to the inverters. Two inverters make outp (q) and one more makes outn (qb) from it. A 10 fF capacitor from outp back to high holds each decision for about 1 ns while the switches kick ref and the OTA inputs; it leaves no static hysteresis. The first stage is cascoded, so that its swing stays off ref.
+
+The tails copy a diode fed from nelif_cgm, a beta multiplier (K = 4, 12 kOhm of rppd) whose unit runs near weak inversion, so that its gm follows 1/R and its current T/R. The tails sit in moderate inversion: the first stage's input is at vcm, which leaves its tail about 0.1 V at ss_cold, and a strong-inversion tail starved there. The start-up injects into the core while the bias block's 0.25 uA sink (ib_cmp) holds the sense node low, and the core's own copy lifts it once it runs.
+
+## Results
+
+Oscillator alone (nelif_bias, nelif_dac, nelif_vcm, nelif_casbias and nelif_osc, ngspice outside signoff, 20 Dec 2026), at each corner's lock code of the first cut. The delay runs from the ramp's crossing of its threshold, extrapolated from the ramp, to the extremum of the differential ramp, averaged over the two reversals. The tuned centre is an estimate: the filter centre from an .ac of the biquad at the same code, scaled by 4 MHz over the oscillator's frequency, without the loop's dead band. The tuned bench itself did not complete (see the note on the trim search's time step).
+
+| Corner | Code | Period (ns) | Delay (ns) | Filter centre (MHz) | Tuned centre estimate |
+|---|---|---|---|---|---|
+| tt | 69 | 249.1 | 3.38 | 1.996 | −0.56% |
+| ss_cold | 94 | 240.0 | 6.09 | 2.232 | +7.2% |
+| ss_hot | 126 | 258.3 | 4.65 | 2.053 | +6.1% |
+| ff_cold | 13 | 242.1 | 3.23 | 1.976 | −4.3% |
+| ff_hot | 52 | 257.7 | 2.65 | 1.898 | −2.1% |
+
+The tt row is with the final ladder; the other corners ran with the same comparator and the ladder of unequal segments trimmed to the same ratio (+0.13% at tt), so they are high by about 0.7%.
+
+RESULTS_BENCH
+
+RESULTS_MISMATCH
+
+RESULTS_POWER
