@@ -7,15 +7,15 @@
 * The first pair is wide because its input sits at vcm, which leaves its
 * tail 0.1 V at ss_cold. Its cascodes keep the stage's swing off the
 * reference input, whose kick on a 2 kOhm tap made the comparator chatter.
-xin1a c1n inp tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4
+xin1a c1n inp tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4                       ; wide for the tail's headroom at ss_cold
 xin1b c1p inn tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4
-xcas1a s1n vdd c1n vss sg13_lv_nmos w=4u l=0.13u ng=2
+xcas1a s1n vdd c1n vss sg13_lv_nmos w=4u l=0.13u ng=2                        ; gate at vdd, 0.3 V across the pair at ss_cold
 xcas1b s1p vdd c1p vss sg13_lv_nmos w=4u l=0.13u ng=2
-xtail1 tail1 nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3                ; 3 units, 16 uA at tt
-xload1a vdd s1n vss rppd w=0.5u l=52u                                    ; 27 kOhm, gain near 3
+xtail1 tail1 nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3                    ; 3 units of the tail diode's density
+xload1a vdd s1n vss rppd w=0.5u l=52u                                        ; 27 kOhm, gain near 3
 xload1b vdd s1p vss rppd w=0.5u l=52u
 
-xin2a s2n s1p tail2 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xin2a s2n s1p tail2 vss sg13_lv_nmos w=2u l=0.13u ng=2                       ; small, for 10 fF a node
 xin2b s2p s1n tail2 vss sg13_lv_nmos w=2u l=0.13u ng=2
 xtail2 tail2 nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3
 xload2a vdd s2n vss rppd w=0.5u l=52u
@@ -36,14 +36,14 @@ xload4b vdd s4p vss rppd w=0.5u l=52u
 * CURRENT COMPARATOR
 * A symmetrical OTA: high rests at neither rail only while the two branch
 * currents are equal, so it needs no level matched to the inverters.
-xin5a branchp s4p tail5 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xin5a branchp s4p tail5 vss sg13_lv_nmos w=2u l=0.13u ng=2                   ; as the preamplifier pairs
 xin5b branchn s4n tail5 vss sg13_lv_nmos w=2u l=0.13u ng=2
 xtail5 tail5 nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3
-xdiodep branchp branchp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdiodep branchp branchp vdd vdd sg13_lv_pmos w=1u l=0.13u                    ; minimum PMOS, fast mirror poles
 xdioden branchn branchn vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsource high branchp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xturn turn branchn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xturn_diode turn turn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xturn_diode turn turn vss vss sg13_lv_nmos w=0.5u l=0.13u                    ; half width, the PMOS mirror's current
 xsink high turn vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * OUTPUTS
@@ -51,11 +51,11 @@ xsink high turn vss vss sg13_lv_nmos w=0.5u l=0.13u
 * from the comparator left both high for 1 ns at ss_cold, and every drive
 * switch then kicked the OTA inputs the same way, which moved the
 * integrator's common mode by 9 mV.
-xinv1n highb high vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv1n highb high vss vss sg13_lv_nmos w=0.5u l=0.13u                        ; small load on high
 xinv1p highb high vdd vdd sg13_lv_pmos w=1u l=0.13u
-xinv2n outp highb vss vss sg13_lv_nmos w=2u l=0.13u
+xinv2n outp highb vss vss sg13_lv_nmos w=2u l=0.13u                          ; drives the switch gates on q
 xinv2p outp highb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xinv3n outn outp vss vss sg13_lv_nmos w=2u l=0.13u
+xinv3n outn outp vss vss sg13_lv_nmos w=2u l=0.13u                           ; drives the switch gates on qb
 xinv3p outn outp vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * HOLD
@@ -63,7 +63,7 @@ xinv3p outn outp vdd vdd sg13_lv_pmos w=4u l=0.13u
 * for about 1 ns against the tail current while the switches kick the
 * reference and the OTA inputs. It leaves no static hysteresis. Without it
 * the comparator chattered at ss_cold and ff_hot.
-xhold outp high cap_cmim w=2.6u l=2.6u
+xhold outp high cap_cmim w=2.6u l=2.6u                                       ; 10 fF
 
 * WIRE LOADS
 xwire_s1n s1n vss cparasitic c=3f

@@ -7,7 +7,7 @@
 * the OTA input settles in a fraction of a ns. Every segment is one unit
 * (190 Ohm), because rppd heads of unequal segments moved the ratio by
 * 1.8% between ss and ff, and each unit is 10 um2 for matching.
-xupper1 ladtop upper1 vss rppd w=4u l=2.6u
+xupper1 ladtop upper1 vss rppd w=4u l=2.6u                                   ; 190 Ohm unit, 10 um2 for matching
 xupper2 upper1 upper2 vss rppd w=4u l=2.6u
 xupper3 upper2 drivehi vss rppd w=4u l=2.6u
 xdrivehigh1 drivehi drivehigh1 vss rppd w=4u l=2.6u
@@ -33,14 +33,14 @@ xlower3 lower2 ladbot vss rppd w=4u l=2.6u
 * The threshold taps take the switches' charge on 0.5 pF each instead of
 * passing it to the bias mirrors, whose gate line iref stopped the trim
 * search on 'timestep too small' without them.
-xcaptop ladtop vss cap_cmim w=18.2u l=18.2u
+xcaptop ladtop vss cap_cmim w=18.2u l=18.2u                                  ; 0.5 pF
 xcapbot ladbot vss cap_cmim w=18.2u l=18.2u
 
 * DRIVE SWITCHES
 * While q is low the ramp rises toward the upper threshold, while high it
 * falls to the lower one. Every gate of q faces one of qb of equal area on
 * each drive node, so that their kicks cancel instead of moving vcm.
-xsdp1 drivep qb drivehi vss sg13_lv_nmos w=6u l=0.13u
+xsdp1 drivep qb drivehi vss sg13_lv_nmos w=6u l=0.13u                        ; both halves barely conduct at vcm at ss_cold
 xsdp1p drivep q drivehi vdd sg13_lv_pmos w=6u l=0.13u
 xsdp2 drivep q drivelo vss sg13_lv_nmos w=6u l=0.13u
 xsdp2p drivep qb drivelo vdd sg13_lv_pmos w=6u l=0.13u
@@ -52,10 +52,9 @@ xsdn2p driven q drivelo vdd sg13_lv_pmos w=6u l=0.13u
 * THRESHOLD SWITCHES
 * The comparator's reference gate takes the upper threshold while q is low
 * and the lower one while q is high. One input pair serves both trip
-* points, so its offset moves them alike and the period keeps it out.
-* Equal gate areas, so that the kicks of q and qb cancel on ref. Both
-* halves of a gate barely conduct at vcm at ss_cold, which sets the width.
-xsrh ref qb ladtop vss sg13_lv_nmos w=4u l=0.13u
+* points, so its offset moves them alike and leaves the period alone. The
+* gate areas are equal, so that the kicks of q and qb cancel on ref.
+xsrh ref qb ladtop vss sg13_lv_nmos w=4u l=0.13u                             ; 4 um: ref moves within 1 ns at ss_cold
 xsrhp ref q ladtop vdd sg13_lv_pmos w=4u l=0.13u
 xsrl ref q ladbot vss sg13_lv_nmos w=4u l=0.13u
 xsrlp ref qb ladbot vdd sg13_lv_pmos w=4u l=0.13u
@@ -63,7 +62,7 @@ xsrlp ref qb ladbot vdd sg13_lv_pmos w=4u l=0.13u
 * 0.2 pF holds ref within a few mV while q and qb cross. Without it the
 * switches' kick, 25 mV for 0.1 ns, came ahead of the new threshold and
 * the comparator chattered at ss_cold and ff_hot.
-xcapref ref vss cap_cmim w=11.5u l=11.5u
+xcapref ref vss cap_cmim w=11.5u l=11.5u                                     ; 0.2 pF
 
 * INTEGRATOR
 * A copy of the filter's cross OTA on half of a filter node's capacitance,
@@ -79,7 +78,7 @@ xcmd intp intn vcm vbn vcas vdd vss nelif_cmd
 * COMPARATOR
 xcgm nbias ibcmp vdd vss nelif_cgm
 xcomp q qb intp ref nbias vdd vss nelif_comp
-xbufn oscb q vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbufn oscb q vss vss sg13_lv_nmos w=0.5u l=0.13u                             ; minimum buffer, off the q line
 xbufp oscb q vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoutn osc oscb vss vss sg13_lv_nmos w=1u l=0.13u
 xoutp osc oscb vdd vdd sg13_lv_pmos w=2u l=0.13u

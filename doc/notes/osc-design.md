@@ -12,11 +12,11 @@ The oscillator is a copy of the filter's cross OTA (nelif_ota, n = 19) integrati
 
 ## Drive and thresholds
 
-The ladder runs from ladtop through 3 + 8 units to vcm and on through 8 + 3 units to ladbot, so Vd (between the inner taps) and the thresholds (the ends, against vcm) are ratios of equal units. The drive taps are about 1.5 kOhm. Unequal segments moved the ratio by 1.8% between ss and ff through the rppd heads, so every segment is one unit (w = 2 um, l = 1.2 um).
+The ladder runs from ladtop through 3 + 8 units to vcm and on through 8 + 3 units to ladbot, so Vd (between the inner taps) and the thresholds (the ends, against vcm) are ratios of equal units. The drive taps are about 1.5 kOhm. Unequal segments moved the ratio by 1.8% between ss and ff through the rppd heads, so every segment is one unit of about 190 Ohm (w = 4 um, l = 2.6 um, 10 um2 for matching).
 
 The comparator compares the integrator's positive side against a reference gate, ref, that the comparator's own outputs switch to ladtop while the ramp rises and to ladbot while it falls. One input pair sees both trip points, so its offset, and that of every later stage, moves both alike and leaves the swing, and so the period, unchanged. The integrator's common mode sits about 19 mV below vcm at tt for the same reason it does no harm.
 
-The ladder's outer units were trimmed so that the tuned centre at tt lands on 2.00 MHz with the comparator's own delay included; the drive and threshold ratio is therefore not the ideal 0.64.
+The number of outer units was chosen so that the tuned centre at tt lands on 2.00 MHz with the reversal delay included; the drive and threshold ratio is therefore 8/11 rather than the ideal 0.64.
 
 ## Large-signal gm and Vd
 
@@ -43,19 +43,31 @@ The tails copy a diode fed from nelif_cgm, a beta multiplier (K = 4, 12 kOhm of 
 
 ## Results
 
-Oscillator alone (nelif_bias, nelif_dac, nelif_vcm, nelif_casbias and nelif_osc, ngspice outside signoff, 20 Dec 2026), at each corner's lock code of the first cut. The delay runs from the ramp's crossing of its threshold, extrapolated from the ramp, to the extremum of the differential ramp, averaged over the two reversals. The tuned centre is an estimate: the filter centre from an .ac of the biquad at the same code, scaled by 4 MHz over the oscillator's frequency, without the loop's dead band. The tuned bench itself did not complete (see the note on the trim search's time step).
+The osc bench runs the oscillator with its bias blocks at code 64 for 4 us and measures the periods after 3 us. The delay runs from the ramp's crossing of its threshold, extrapolated from the ramp 4 mV and 2 mV short of the tap, to the extremum of the differential ramp, and is the mean of the two reversals, since the comparator's offset moves them in opposite directions (`signoff sim`, osc bench, each corner, 20 Dec 2026; 71 to 79 s of CPU a corner).
 
-| Corner | Code | Period (ns) | Delay (ns) | Filter centre (MHz) | Tuned centre estimate |
+| Corner | Period (ns) | Delay (ns) | Overshoot up (mV) | Overshoot down (mV) |
+|---|---|---|---|---|
+| tt | 256.6 | 4.45 | 1.13 | 1.13 |
+| ss_cold | 278.6 | 7.72 | 1.47 | 1.64 |
+| ss_hot | 343.9 | 6.15 | 1.05 | 1.15 |
+| ff_cold | 187.1 | 3.38 | 1.33 | 1.26 |
+| ff_hot | 242.6 | 3.22 | 1.15 | 1.03 |
+
+The delay misses the 1.5 ns of the project row at every corner, and its spread is 4.5 ns against 0.6 ns. The reasons are in the note on the oscillator's reversal delay.
+
+The tuned bench did not complete (see the note on the trim search's time step), so the tuned centre was estimated at each corner's lock code of the first cut: the filter centre from an .ac of the biquad with its bias blocks, scaled by 4 MHz over the oscillator's frequency from a transient of the oscillator alone at the same code. The estimate leaves out the loop's dead band and code step (0.8%) and the small difference between the lock code and the code simulated (runs outside signoff, 20 Dec 2026).
+
+| Corner | Code | Oscillator (MHz) | Filter centre (MHz) | Tuned centre estimate | Tuned bandwidth estimate (MHz) |
 |---|---|---|---|---|---|
-| tt | 69 | 249.1 | 3.38 | 1.996 | −0.56% |
-| ss_cold | 94 | 240.0 | 6.09 | 2.232 | +7.2% |
-| ss_hot | 126 | 258.3 | 4.65 | 2.053 | +6.1% |
-| ff_cold | 13 | 242.1 | 3.23 | 1.976 | −4.3% |
-| ff_hot | 52 | 257.7 | 2.65 | 1.898 | −2.1% |
+| tt | 69 | 4.011 | 1.996 | −0.5% | 1.085 |
+| ss_cold | 94 | 4.187 | 2.232 | +6.6% | 1.188 |
+| ss_hot | 126 | 3.887 | 2.053 | +5.6% | 1.194 |
+| ff_cold | 13 | 4.165 | 1.976 | −5.1% | 0.980 |
+| ff_hot | 52 | 3.904 | 1.898 | −2.8% | 1.024 |
 
-The tt row is with the final ladder; the other corners ran with the same comparator and the ladder of unequal segments trimmed to the same ratio (+0.13% at tt), so they are high by about 0.7%.
+The ladder's outer units were trimmed on the tt row. The centre misses 4% at ss_cold, ss_hot and ff_cold, and the bandwidth misses 1.166 MHz at ss_cold and ss_hot. The delay explains roughly +4% at ss_cold and +2.5% at ss_hot; the rest sits between the filter and its copy and was not traced.
 
-RESULTS_BENCH
+RESULTS_CROSSED
 
 RESULTS_MISMATCH
 
