@@ -20,3 +20,5 @@ Near a trip the comparator is still linear, with a gain of a few thousand and ab
 - A 10 fF capacitor from outp back to the comparator's output node holds each decision for about 1 ns; it adds no static hysteresis.
 
 After these, the transients at tt, ss_cold, ss_hot, ff_cold and ff_hot (oscillator alone, 20 Dec 2026) show one edge per trip. The hold capacitor first had 25 fF, which also stopped the chatter but added 1.4 ns of delay at ss_cold.
+
+The fix is not complete. At the crossed corner ss with best-case passives, 85 C and 1.08 V, the osc bench still reads extra output edges (142 ns against about 258 ns between reversals; scratch configuration with extra corners, `signoff sim`, 20 Dec 2026).

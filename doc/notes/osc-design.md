@@ -20,20 +20,20 @@ The number of outer units was chosen so that the tuned centre at tt lands on 2.0
 
 ## Large-signal gm and Vd
 
-The loop tunes the OTA's current at ±Vd while the filter runs on its small-signal gm, so Vd was chosen from a dc sweep of the n = 19 OTA alone (nelif_bias, nelif_dac, nelif_vcm, nelif_casbias; inputs at vcm ± Vd/2, outputs held at vcm), at each corner's expected lock code. The compression is 1 − I(Vd)/(gm0·Vd), in percent (ngspice dc sweeps outside signoff, 20 Dec 2026).
+The loop tunes the OTA's current at ±Vd while the filter runs on its small-signal gm, so Vd was chosen from a dc sweep of the n = 19 OTA alone (nelif_bias, nelif_dac, nelif_vcm, nelif_casbias; inputs at vcm ± Vd/2, outputs held at vcm), at each corner's expected lock code. The compression is 1 − I(Vd)/(gm0·Vd), in percent (ngspice dc sweeps outside signoff, 20 Dec 2026, on the OTA with its replica scaled in parallel; the sweep before that change agreed within 0.01%).
 
 | Corner | Code | gm0 (uS) | 10 mV | 13.7 mV | 15 mV | 20 mV | 40 mV |
 |---|---|---|---|---|---|---|---|
-| tt | 69 | 56.2 | 0.14 | 0.26 | 0.31 | 0.54 | 2.16 |
-| ss_cold | 94 | 67.2 | 0.16 | 0.30 | 0.36 | 0.64 | 2.53 |
+| tt | 69 | 56.3 | 0.13 | 0.26 | 0.31 | 0.54 | 2.16 |
+| ss_cold | 94 | 67.2 | 0.16 | 0.30 | 0.36 | 0.64 | 2.52 |
 | ss_hot | 126 | 63.7 | 0.06 | 0.11 | 0.13 | 0.23 | 0.94 |
-| ff_cold | 13 | 50.3 | 0.32 | 0.60 | 0.72 | 1.27 | 4.97 |
+| ff_cold | 13 | 50.3 | 0.31 | 0.59 | 0.71 | 1.27 | 4.96 |
 | ff_hot | 52 | 48.7 | 0.12 | 0.22 | 0.26 | 0.46 | 1.85 |
-| spread | | | 0.26 | 0.49 | 0.58 | 1.04 | 4.03 |
+| spread | | | 0.25 | 0.48 | 0.58 | 1.03 | 4.02 |
 
-Vd is 13.7 mV at tt, where the spread over the corners is 0.49%. The ladder current comes from the 10 uA reference, so Vd follows the rppd corner (12.2 mV at ff_cold, 15.1 mV at ss_hot), which the table's spread covers.
+Vd is 13.7 mV at tt, where the spread over the corners is 0.48%. The ladder current comes from the 10 uA reference, so Vd follows the rppd corner (12.2 mV at ff_cold, 15.1 mV at ss_hot), which the table's spread covers.
 
-A smaller Vd costs mismatch. The OTA's input offset slows the ramp by 1/(1 − (Vos/Vd)²), which no loop sees, since the filter runs on gm alone. Over seeds 1 to 20 at tt (same sweep deck, mismatch on) the OTA's offset had a sigma of 0.95 mV and a largest value of 1.97 mV, which gives 0.5% of period sigma and 1.8% in the worst seed at 15 mV, and more below it.
+A smaller Vd costs mismatch. The OTA's input offset slows the ramp by 1/(1 − (Vos/Vd)²), which no loop sees, since the filter runs on gm alone. Over seeds 1 to 20 at tt (same sweep deck at code 64, mismatch on) the OTA's offset had a sigma of 0.96 mV and a largest value of 1.99 mV. At Vd = 13.7 mV that gives 0.64% of period sigma, 0.56% of mean slowdown and 2.2% in the worst seed; at 15 mV it would be 0.53% of sigma, with the compression spread over 0.5%.
 
 ## Comparator
 
@@ -67,8 +67,19 @@ The tuned bench did not complete (see the note on the trim search's time step), 
 
 The ladder's outer units were trimmed on the tt row. The centre misses 4% at ss_cold, ss_hot and ff_cold, and the bandwidth misses 1.166 MHz at ss_cold and ss_hot. The delay explains roughly +4% at ss_cold and +2.5% at ss_hot; the rest sits between the filter and its copy and was not traced.
 
-RESULTS_CROSSED
+The osc bench was run once at crossed corners outside CI, from a scratch copy of the configuration with six more corners (`signoff sim`, 20 Dec 2026). Passives are the kit's best-case (bcs) or worst-case (wcs) set.
 
-RESULTS_MISMATCH
+| Corner | Process | Passives | Temperature (C) | vdd (V) | Period (ns) | Delay (ns) |
+|---|---|---|---|---|---|---|
+| ff_hot_low | ff | bcs | 85 | 1.08 | 254.9 | 3.82 |
+| ss_cold_high | ss | wcs | −40 | 1.32 | 249.5 | 5.10 |
+| ss_bcs_cold | ss | bcs | −40 | 1.08 | 227.9 | 6.81 |
+| ss_bcs_hot | ss | bcs | 85 | 1.08 | 142.4 | 5.30 |
+| ff_wcs_cold | ff | wcs | −40 | 1.32 | 228.6 | 4.14 |
+| ff_wcs_hot | ff | wcs | 85 | 1.32 | 296.5 | 3.94 |
 
-RESULTS_POWER
+At ss_bcs_hot the oscillator does not work as it should: the reversals are 129 ns apart, but the output has extra edges, so the bench reads 142 ns instead of about 258 ns. The comparator still chatters at one of its trips there, and a loop would count it double.
+
+Mismatch was run on the oscillator alone with its bias blocks at tt and code 64, with the kit's mismatch libraries and ngspice seeds 1 to 20, 4 us each (runs outside signoff, 20 Dec 2026). The period had a mean of 259.7 ns, a sigma of 3.70 ns (1.42%) and a range of 254.0 to 265.5 ns, against 1% of sigma aimed at. Every sample is slower than or within 1% of the nominal 256.6 ns, as the OTA offset's term predicts, and the slowest is 3.5% above it. The share of each device group has not been separated yet; the OTA offset's share at Vd = 13.7 mV is about 0.64% by the sweep above.
+
+At tt the comparator and its bias draw 132 uA (158 uW) in an operating point of the comparator alone, and the ladder 4.5 uA plus its 1 uA feed, so the oscillator's share is about 165 uW, above the 75 to 150 uW allowed for it. The tails carry 18 to 20 uA against the 15 uA that their ratio to the tail diode sets, because their drains sit higher. The oscillator deck with its bias blocks at tt, code 69, draws 209.2 uW against 113.6 uW with the first cut's oscillator, comparator and bias block (both with the present OTA, runs outside signoff, 20 Dec 2026), so the macro's power would rise from 241 uW to about 337 uW. The power bench was not run.
