@@ -1,6 +1,6 @@
 # Relaxation oscillator
 
-The oscillator is a copy of the filter's cross OTA (nelif_ota, n = 19) integrating onto half of a filter node's capacitance: 1.91 pF floating as two swapped-plate MIMs and 0.5 pF from each side to ground, with its own detector (nelif_cmd). Switches driven by the comparator apply ±Vd to the OTA input, and the comparator reverses the drive when the integrator's positive side reaches a threshold tap. The loop tunes the OTA's current until the oscillator runs at 4 MHz, which puts the filter centre at ω_x·Vd/(2·Vh).
+The oscillator is a copy of the filter's cross OTA (nelif_ota, n = 19) integrating onto half of a filter node's capacitance: 1.91 pF floating as two swapped-plate MIMs and 0.5 pF from each side to ground, with its own detector (nelif_cmd). Switches driven by the comparator apply ±Vd to the OTA input, and the comparator reverses the drive when the integrator's positive side reaches a threshold tap. The oscillator runs at ω_x·Vd/(2·Vh), where ω_x is the cross OTA's gm over a filter node's capacitance, so the loop's 4 MHz puts the filter centre at 2 MHz when the ratio and the delay are right.
 
 | Block | Cell | Contents |
 |---|---|---|
@@ -83,3 +83,7 @@ At ss_bcs_hot the oscillator does not work as it should: the reversals are 129 n
 Mismatch was run on the oscillator alone with its bias blocks at tt and code 64, with the kit's mismatch libraries and ngspice seeds 1 to 20, 4 us each (runs outside signoff, 20 Dec 2026). The period had a mean of 259.7 ns, a sigma of 3.70 ns (1.42%) and a range of 254.0 to 265.5 ns, against 1% of sigma aimed at. Every sample is slower than or within 1% of the nominal 256.6 ns, as the OTA offset's term predicts, and the slowest is 3.5% above it. The share of each device group has not been separated yet; the OTA offset's share at Vd = 13.7 mV is about 0.64% by the sweep above.
 
 At tt the comparator and its bias draw 132 uA (158 uW) in an operating point of the comparator alone, and the ladder 4.5 uA plus its 1 uA feed, so the oscillator's share is about 165 uW, above the 75 to 150 uW allowed for it. The tails carry 18 to 20 uA against the 15 uA that their ratio to the tail diode sets, because their drains sit higher. The oscillator deck with its bias blocks at tt, code 69, draws 209.2 uW against 113.6 uW with the first cut's oscillator, comparator and bias block (both with the present OTA, runs outside signoff, 20 Dec 2026), so the macro's power would rise from 241 uW to about 337 uW. The power bench was not run.
+
+## Other benches
+
+The startup bench at tt settled in 3.76 us, with the oscillator's fifth edge at 3.67 us (`signoff sim`, tt, 20 Dec 2026). The dac bench at tt, which holds the comparator's outputs for its operating points, solved all 128 codes and gave a largest step of 0.757% and a range margin of 36.69% (`signoff sim`, tt, 20 Dec 2026). The cmfb bench stopped before simulating, because it splits the detector's feedback net at a wire load, xwfb, that nelif_cmd no longer holds. The tuned, loop, hd3 and power benches were not run to the end, and no bench but osc, startup, dac and cmfb was run at another corner.
