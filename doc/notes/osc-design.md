@@ -86,4 +86,4 @@ At tt the comparator and its bias draw 132 uA (158 uW) in an operating point of 
 
 ## Other benches
 
-The startup bench at tt settled in 3.76 us, with the oscillator's fifth edge at 3.67 us (`signoff sim`, tt, 20 Dec 2026). The dac bench at tt, which holds the comparator's outputs for its operating points, solved all 128 codes and gave a largest step of 0.757% and a range margin of 36.69% (`signoff sim`, tt, 20 Dec 2026). The cmfb bench stopped before simulating, because it splits the detector's feedback net at a wire load, xwfb, that nelif_cmd no longer holds. The tuned, loop, hd3 and power benches were not run to the end, and no bench but osc, startup, dac and cmfb was run at another corner.
+The startup bench at tt settled in 3.76 us, with the oscillator's fifth edge at 3.67 us (`signoff sim`, tt, 20 Dec 2026). The dac bench at tt, which holds the comparator's outputs for its operating points, solved all 128 codes and gave a largest step of 0.757% and a range margin of 36.69% (`signoff sim`, tt, 20 Dec 2026). The cmfb bench stopped before simulating, because it splits the detector's feedback net at a wire load, xwfb, that nelif_cmd no longer holds. The tuned bench stopped in its trim search; the loop, hd3 and power benches were not run. Only the osc bench ran at the other corners.
