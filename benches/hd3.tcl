@@ -31,9 +31,9 @@ proc tone_run {setting name} {
     }
 }
 
-# Stops on 'timestep too small' were seen at ss_cold and ff_hot
-bench::with_settings "hd3 tone run" tone \
-    {{} {.option reltol=5e-5} {.option method=trap} {.option reltol=1e-3}} tone_run
+# A comparator trip can stop ngspice on 'timestep too small'; a tighter
+# truncation tolerance takes shorter steps into the trips
+bench::with_settings "hd3 tone run" tone {{} {.option trtol=1}} tone_run
 
 set data [meas::read_table $table]
 set times {}

@@ -93,8 +93,11 @@ bench::note "forcing code $forced, one below the locked codes $codes"
 proc run_loop {deck forced setting name} {
     global release window most_windows
     set dir [bench::get dir]
-    set session [meas::spice_open $dir "$deck$setting" $name]
+    set session [meas::spice_open $dir $deck $name]
     try {
+        if {[string trim $setting] ne ""} {
+            meas::spice_cmd $session [string trim $setting]
+        }
         return [loop_session $session $forced]
     } finally {
         catch {meas::spice_close $session}
@@ -152,11 +155,11 @@ set deck [bench::head "loop: macro with tune_ctrl in d_cosim"]
 append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
 append deck [bench::supplies] [bench::macro] [stimulus $forced] [bench::limiter]
 
-# At tt, reltol 1e-3 ran about a third faster than the default 1e-4 but
-# stopped on 'timestep too small' at 29 us, and with trapezoidal steps at
-# 10 us, so the default comes first.
-set result [bench::with_settings loop loop \
-    {{} {.option reltol=1e-3} {.option reltol=1e-3 method=trap}} \
+# XSPICE takes its truncation tolerance from xtrtol (7 from the start-up
+# file). A comparator trip can stop ngspice on 'timestep too small', and
+# the run then starts again with 1, which takes shorter steps into the
+# trips at twice the time.
+set result [bench::with_settings loop loop {{} {set xtrtol=1}} \
     [list run_loop $deck $forced]]
 set lock_at_release [dict get $result lock_at_release]
 set windows [dict get $result windows]

@@ -44,6 +44,11 @@ clim_out_in out_in 0 50f
 clim_out_qp out_qp 0 50f
 clim_out_qn out_qn 0 50f
 
+* The oscillator's comparator trips stopped ngspice on 'timestep too
+* small' with the default truncation tolerance (ff_cold, 3 us); trtol = 1
+* keeps the steps into each trip short enough.
+.option trtol=1
+
 .control
 save v(vdd) v(vcm) v(osc) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 + v(xmacro.xfilter.n1ip) v(xmacro.xfilter.n1in) v(xmacro.xfilter.n1qp) v(xmacro.xfilter.n1qn)

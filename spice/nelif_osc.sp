@@ -84,14 +84,13 @@ xoutn osc oscb vss vss sg13_lv_nmos w=1u l=0.13u
 xoutp osc oscb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * WIRE LOADS
-* OTA outputs (2 fF and 0.5 fF a finger), MIM plates and routes at half of
-* a filter node's, the detector's sense taps
-xwire_ota_p intp vss cparasitic c=11.5f
-xwire_ota_n intn vss cparasitic c=11.5f
-xwire_node_p intp vss cparasitic c=12.5f
-xwire_node_n intn vss cparasitic c=12.5f
-xwire_cmd_p intp vss cparasitic c=3f
-xwire_cmd_n intn vss cparasitic c=3f
+* The integrator carries half of a drawn filter node's load beyond its MIMs,
+* so that the loop tracks the extracted core. The core's nodes average 285 fF
+* a side, 54 fF of it between the sides (signoff extract, 20 Dec 2026), which
+* is 169 fF differential; half of it is 85 fF.
+xwire_int_p intp vss cparasitic c=116f
+xwire_int_n intn vss cparasitic c=116f
+xwire_int intp intn cparasitic c=27f
 xwire_drivep drivep vss cparasitic c=5f
 xwire_driven driven vss cparasitic c=5f
 xwire_ref ref vss cparasitic c=3f
