@@ -44,9 +44,9 @@ clim_out_in out_in 0 50f
 clim_out_qp out_qp 0 50f
 clim_out_qn out_qn 0 50f
 
-* The oscillator's comparator trips stopped ngspice on 'timestep too
-* small' with the default truncation tolerance (ff_cold, 3 us); trtol = 1
-* keeps the steps into each trip short enough.
+* A whole-macro transient with the default truncation tolerance stopped on
+* 'timestep too small' at a comparator trip (ff_cold, 3 us, with the
+* switched-reference oscillator); trtol = 1 takes shorter steps into trips.
 .option trtol=1
 
 .control

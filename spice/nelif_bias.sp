@@ -22,21 +22,21 @@ xdac_upper ib_dac iref dac_mid vss sg13_lv_nmos w=48u l=3u ng=4
 xvcm_lower vcm_mid iref vss vss sg13_lv_nmos w=1u l=4u ng=1                    ; 1 unit, 0.25 uA
 xvcm_upper ib_vcm iref vcm_mid vss sg13_lv_nmos w=12u l=3u ng=1
 
-* COMPARATOR BIAS START-UP
-xcomparator_lower comparator_mid iref vss vss sg13_lv_nmos w=1u l=4u ng=1       ; 1 unit, 0.25 uA
-xcomparator_upper ib_cmp iref comparator_mid vss sg13_lv_nmos w=12u l=3u ng=1
+* COMPARATOR TAIL
+xcomparator_lower comparator_mid iref vss vss sg13_lv_nmos w=16u l=4u ng=16     ; 16 units, 4 uA
+xcomparator_upper ib_cmp iref comparator_mid vss sg13_lv_nmos w=192u l=3u ng=16
 
 * LADDER SINK
-xladder_sink_lower ladder_sink_mid iref vss vss sg13_lv_nmos w=18u l=4u ng=18   ; 18 units, 4.5 uA
-xladder_sink_upper isnk_lad iref ladder_sink_mid vss sg13_lv_nmos w=216u l=3u ng=18
+xladder_sink_lower ladder_sink_mid iref vss vss sg13_lv_nmos w=8u l=4u ng=8     ; 8 units, 2 uA
+xladder_sink_upper isnk_lad iref ladder_sink_mid vss sg13_lv_nmos w=96u l=3u ng=8
 
 * LADDER SOURCE
 xfeed_lower feed_mid iref vss vss sg13_lv_nmos w=4u l=4u ng=4                  ; 4 units, 1 uA into the PMOS diode
 xfeed_upper pgate iref feed_mid vss sg13_lv_nmos w=48u l=3u ng=4
 xdiode_upper diode_mid pgate vdd vdd sg13_lv_pmos w=2u l=4u ng=2                ; 2 PMOS units of 0.5 uA, w=1u l=4u each
 xdiode_lower pgate pgate diode_mid vdd sg13_lv_pmos w=24u l=3u ng=2             ; cascode fingers w=12u l=3u
-xsource_upper source_mid pgate vdd vdd sg13_lv_pmos w=9u l=4u ng=9              ; 9 units, 4.5 uA
-xsource_lower isrc_lad pgate source_mid vdd sg13_lv_pmos w=108u l=3u ng=9
+xsource_upper source_mid pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=4              ; 4 units, 2 uA
+xsource_lower isrc_lad pgate source_mid vdd sg13_lv_pmos w=48u l=3u ng=4
 
 * WIRE LOADS
 xwire_iref iref vss cparasitic c=25f                                            ; gate line along all sinks

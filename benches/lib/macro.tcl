@@ -361,7 +361,7 @@ proc ::bench::first_code {} {
 # setting, and keeps the counts found so far.
 proc ::bench::search {deck dir {widen both}} {
     set counts [dict create]
-    set settings {{.option trtol=1} {} {.option reltol=5e-5}}
+    set settings {{} {.option trtol=1} {.option reltol=5e-5}}
     set attempt 0
     foreach setting $settings {
         set session [meas::spice_open $dir "$deck$setting\n" search[incr attempt]]
