@@ -343,11 +343,11 @@ proc ::bench::with_settings {what name settings command} {
     error "$what: the run failed with every numerical setting"
 }
 
-# The search starts where the corner locked in the last sign-off run, so
-# that a search usually needs the guess and its two neighbours. Mismatch
-# samples run at tt.
+# The search starts where the corner locked in the tuned bench on the drawn
+# core (signoff sim, 20 Dec 2026), so that a search usually needs the guess
+# and its neighbours. Mismatch samples run at tt.
 proc ::bench::first_code {} {
-    set guesses {tt 64 ss_cold 64 ss_hot 64 ff_cold 64 ff_hot 64}
+    set guesses {tt 65 ss_cold 91 ss_hot 125 ff_cold 13 ff_hot 49}
     set corner [get corner]
     if {[dict exists $guesses $corner]} {
         return [dict get $guesses $corner]
