@@ -9,8 +9,8 @@
 * The upper half gets the finer unit, since its centre runs highest there.
 
 * REFERENCE
-xreference_upper reference_mid ib vdd vdd sg13_lv_pmos w=11u l=8u ng=22       ; 22 units set the level of the whole law
-xreference_lower ib ib reference_mid vdd sg13_lv_pmos w=44u l=2u ng=22
+xreference_upper reference_mid ib vdd vdd sg13_lv_pmos w=10.5u l=8u ng=21     ; 21 units set the level of the whole law, 22 on the schematic core
+xreference_lower ib ib reference_mid vdd sg13_lv_pmos w=42u l=2u ng=21
 
 * BASE, 70 UNITS
 * Every cell is a self-cascode: a unit upper finger w=0.5u l=8u (moderate inversion, for

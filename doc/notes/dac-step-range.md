@@ -33,3 +33,7 @@ The upper half now has a finer unit. A group of 12 units, steered by d6 between 
 tt now crosses 2.00 MHz between codes 60 and 61, ff_cold between 9 and 10 and ss_hot between 112 and 113, taken from the law and the measured centres on either side. ff_cold and ss_hot keep 7.8% and 6.8% of range margin on the schematic. The extracted core lowers every centre, which widens ff_cold's margin and narrows ss_hot's, to about 5.3% if it takes the expected 1.5%.
 
 These are dac bench runs with signoff sim on 20 Dec 2026. The supply current of bias and DAC rose from 16.5 to 17.5 uA at tt (bias_dac_check, 20 Dec 2026), and vbn settles after the steps from codes 31, 63 and 95 within 2.5 us at the five corners (2.47 us at ss_hot from code 31, bias_dac_check with the corner's models).
+
+## On the drawn core
+
+The extracted core lowered every centre by about 2.8% against the schematic with its wire-load estimates, more than the 1.5% expected, and ss_hot kept 4.48% of range margin (dac bench, ss_hot, extracted core, `signoff sim`, 20 Dec 2026). The reference now has 21 units instead of 22, which raises the whole law by 4.8% of current and the centres by about 2.8%. On the extracted core the dac bench then gave a range margin of 6.78% at ss_hot and 7.43% at ff_cold, and a largest step of 0.950% at ff_cold (`signoff sim`, 20 Dec 2026).
