@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before design work. The first review found
 DR-1 to DR-11 and the plan was fixed before any circuit was drawn. A second
 reading of the plan and the specification found R2-1 to R2-3, which were
-checked against the first-cut transistor design. Each case below names the
+checked against the first-cut transistor design. The first cut on
+transistors was then reviewed from its netlists and its CI run, and the
+revised plan once more, which found R3-1 to R3-12. Each case below names the
 test or run that covers it today; a case whose part is not built yet says so
 and stands in ``signoff/pending``.
 
@@ -122,11 +124,11 @@ and stands in ``signoff/pending``.
      - The rows bound to the extracted core could all pass on the
        schematic, since ``tuned`` never said which core netlist it
        simulates.
-     - Not built yet: the drawn core. When it lands, ``tuned`` must
-       simulate the biquad netlist extracted with parasitics at every
-       corner and sample and fail when it is missing, under a configuration
-       of kind analog that produces it.
-     - ``signoff/pending`` (drawn_core)
+     - The core is drawn. ``tuned`` stops unless signoff hands it an
+       extracted nelif_biquad, and ``signoff/nelif_core.toml`` (kind
+       analog) draws, checks and extracts it.
+     - ``tests/bench/forms.test`` (forms-4.x); ``tuned`` bench on the
+       extracted core
    * - R2-3
      - moderate
      - With gm2, gm3 and gmQ at two thirds of plan the passband shrinks to
@@ -137,3 +139,104 @@ and stands in ``signoff/pending``.
        every corner. It is met at tt, ff_cold and ff_hot and fails at ss_hot
        (1.176 MHz) and ss_cold (1.262 MHz), where the centre is tuned high.
      - ``tuned`` bench, project row bandwidth; ``signoff/pending``
+   * - R3-1
+     - serious
+     - The oscillator reverses about 10 ns after the ramp crosses its
+       threshold, 13 ns at ss_cold, so the loop tunes the filter 12.7% high
+       at ss_cold and 5.1% low at ff_hot.
+     - Open. A switched-reference comparator on a constant-gm bias was built
+       and simulated: 4.45 ns at tt and 3.2 to 7.7 ns over the corners,
+       against 1.5 ns and a 0.6 ns spread, and its transients stopped on
+       time steps. The macro keeps the first cut's oscillator.
+     - ``tuned`` bench, row centre_tuned; the note on the switched-reference
+       oscillator; ``signoff/pending``
+   * - R3-2
+     - serious
+     - Two separate threshold pairs in weak inversion give a period sigma of
+       7.3% and tuned centres 1.2 to 14% off over 20 samples.
+     - Open. The single switched-reference pair gave 1.42% of period sigma
+       over seeds 1 to 20 at tt (oscillator alone), against 1%, and is not
+       in the macro (R3-1).
+     - ``tuned`` bench with 20 fixed seeds, row centre_tuned_mismatch;
+       ``signoff/pending``
+   * - R3-3
+     - moderate
+     - The oscillator OTA has 24 fingers, a copy of none of the filter's
+       OTAs.
+     - Open with R3-1: the 19-finger copy of gmx was part of the attempt
+       that is not in the macro.
+     - netlist; the note on the switched-reference oscillator
+   * - R3-4
+     - serious
+     - CI took 121 minutes and 739 CPU minutes on a clean clone; the loop
+       bench alone took 316 CPU minutes.
+     - Searches run on the oscillator with its bias and DAC alone, start at
+       each corner's lock and widen only as far as each bench needs;
+       XSPICE's truncation tolerance is back at 7 for the d_cosim benches;
+       the extracted core's fingers are merged. The CI run still misses 30
+       minutes and 180 CPU minutes; the README gives its times.
+     - CI time and each bench's CPU time in the README
+   * - R3-5
+     - moderate
+     - dac_step is 1.005% at ff_cold, from code 96.
+     - The upper half has a finer unit (base 70 below mid-scale, 82 above)
+       and the quarters are scaled at ff_cold, where the steps are largest.
+     - ``dac`` bench, row dac_step
+   * - R3-6
+     - serious
+     - Drawn, the integrator nodes gain routing capacitance that the
+       undrawn oscillator does not see.
+     - The oscillator's integrator carries half of the extracted nodes'
+       average load beyond the MIMs (85 fF differential), and ``tuned``
+       runs on the extracted core.
+     - ``tuned`` bench on the extracted core, row centre_tuned
+   * - R3-7
+     - serious
+     - ss_hot locks at codes 125 to 127 with 3.65% of range margin, before
+       the extracted capacitance lowers the centre by about 2.3%.
+     - The DAC's reference was moved twice, on the schematic and then on
+       the extracted core (21 units), so that tt locks near code 61 and
+       both ends keep at least 5% on the extracted core.
+     - ``dac`` bench on the extracted core, row dac_range
+   * - R3-8
+     - moderate
+     - 19 of 30 trim searches stopped on 'timestep too small' at iref and
+       started again.
+     - Partly fixed. A 10 pF MIM on the reference gate line carried three
+       stopping cases through, but searches still stop now and then, and
+       start again with trtol = 1. The cause was not found; the stops moved
+       to other nodes when iref was changed.
+     - search logs of the CI run; the note on the reference gate line
+   * - R3-9
+     - serious
+     - At 40 mV of drive the pair compresses by 2.1% at tt and 4.6% at
+       ff_cold, a corner sum of 5.5%.
+     - A dc sweep of the gmx copy at the five corners put Vd at 13.7 mV
+       (0.48% of spread) for the switched-reference attempt, which is not
+       in the macro. The first cut's 40 mV drive remains.
+     - the note on the switched-reference oscillator (the sweep)
+   * - R3-10
+     - serious
+     - A comparator at a fixed current slows 1.4 to 1.5 times from -40 to
+       85 C, and 50 uW is too little for stiff taps and a fast comparator.
+     - Tried in the attempt of R3-1: the constant-gm front stages followed
+       the passives, but the later stages and the switches slowed by half
+       at 1.08 V and -40 C, and the oscillator took about 165 uW.
+     - the note on the switched-reference oscillator
+   * - R3-11
+     - serious
+     - The OTA's one-finger replica alone gives 1.6% of period sigma.
+     - The replica is four fingers a side, scaled in parallel, in the one
+       shared cell. Series stacks of the unit ran 7% short of the main tails
+       and pulled the outputs' common mode down by 120 mV.
+     - the note on the series-stacked replica; ``startup`` and ``cmfb``
+       benches
+   * - R3-12
+     - moderate
+     - The loop bench's transient runs at 20 to 26 s a simulated
+       microsecond, twice the rate of the same macro without the logic.
+     - XSPICE had set trtol to 1 because of the d_cosim instance; the
+       start-up file sets xtrtol to 7, which halves the time points. The
+       loop is not split: at one window to lock it would save no CPU time.
+     - the note on XSPICE's truncation tolerance; loop bench CPU time in the
+       README
