@@ -237,6 +237,7 @@ and stands in ``signoff/pending``.
        microsecond, twice the rate of the same macro without the logic.
      - XSPICE had set trtol to 1 because of the d_cosim instance; the
        start-up file sets xtrtol to 7, which halves the time points. The
-       loop is not split: at one window to lock it would save no CPU time.
+       loop is not split in two runs: that would repeat the 14 us port
+       sequence, and the CI run's time follows its total CPU time.
      - the note on XSPICE's truncation tolerance; loop bench CPU time in the
        README
