@@ -31,20 +31,13 @@ rsin vcm in_in 2k noisy=0
 rsqp vcm in_qp 2k noisy=0
 rsqn vcm in_qn 2k noisy=0
 .control
-@setting@
 save i(vsupply) v(osc)
 tran 2n 42u 0 10n uic
 meas tran analog_current avg i(vsupply) from=10u to=42u
 .endc
 .end
 "
-# A comparator trip can stop ngspice on 'timestep too small'; the run then
-# starts again with XSPICE's truncation tolerance at 1 instead of 7
-proc analog_run {setting name} {
-    global deck dir
-    return [meas::spice_batch $dir [string map [list @setting@ [string trim $setting]] $deck] $name]
-}
-set text [bench::with_settings "power: analog run" analog {{} {set xtrtol=1}} analog_run]
+set text [meas::spice_batch $dir $deck analog]
 set analog_ua [expr {-1e6 * [meas::printed_value $text analog_current]}]
 
 # MAPPED LOGIC

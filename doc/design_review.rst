@@ -171,8 +171,7 @@ and stands in ``signoff/pending``.
      - CI took 121 minutes and 739 CPU minutes on a clean clone; the loop
        bench alone took 316 CPU minutes.
      - Searches run on the oscillator with its bias and DAC alone, start at
-       each corner's lock and widen only as far as each bench needs;
-       XSPICE's truncation tolerance is back at 7 for the d_cosim benches;
+       each corner's lock and widen only as far as each bench needs, and
        the extracted core's fingers are merged. The CI run still misses 30
        minutes and 180 CPU minutes; the README gives its times.
      - CI time and each bench's CPU time in the README
@@ -235,9 +234,10 @@ and stands in ``signoff/pending``.
      - moderate
      - The loop bench's transient runs at 20 to 26 s a simulated
        microsecond, twice the rate of the same macro without the logic.
-     - XSPICE had set trtol to 1 because of the d_cosim instance; the
-       start-up file sets xtrtol to 7, which halves the time points. The
-       loop is not split in two runs: that would repeat the 14 us port
-       sequence, and the CI run's time follows its total CPU time.
+     - Open. XSPICE sets trtol to 1 because of the d_cosim instance, which
+       doubles the time points; with 7 the loop stopped on time steps at
+       three corners, so 1 stays. The loop is not split in two runs: that
+       would repeat the 14 us port sequence, and the CI run's time follows
+       its total CPU time.
      - the note on XSPICE's truncation tolerance; loop bench CPU time in the
        README

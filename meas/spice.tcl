@@ -110,11 +110,8 @@ proc ::meas::spice_init {dir} {
         error "spice_init: no model folder $models"
     }
     # norefvalue keeps ngspice from printing a line for every time step in
-    # a session, which slowed long transients to a third. XSPICE sets the
-    # truncation tolerance trtol to 1 once a digital instance is loaded,
-    # which doubled the time points of the d_cosim benches against the same
-    # circuit without the logic; xtrtol gives them the default of 7 again.
-    set lines {{set num_threads=1} {set ng_nomodcheck} {set norefvalue} {set xtrtol=7}}
+    # a session, which slowed long transients to a third
+    set lines {{set num_threads=1} {set ng_nomodcheck} {set norefvalue}}
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {
         set osdi [file join $kit osdi $model.osdi]
         if {![file isfile $osdi]} {

@@ -56,7 +56,7 @@ test init-1.1 {start-up file lines} -body {
     close $channel
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    expr {$lines eq [list {set num_threads=1} {set ng_nomodcheck} {set norefvalue} {set xtrtol=7} \
+    expr {$lines eq [list {set num_threads=1} {set ng_nomodcheck} {set norefvalue} \
         "osdi $osdi/psp103.osdi" "osdi $osdi/psp103_nqs.osdi" "osdi $osdi/r3_cmc.osdi" \
         "osdi $osdi/mosvar.osdi" "setcs sourcepath = ( \$sourcepath $models $project_root )"]}
 } -result 1

@@ -21,6 +21,6 @@ The events themselves cost little. Any XSPICE digital instance sets the truncati
 
 ## Fix
 
-The start-up file of every session sets the ngspice variable xtrtol to 7, which XSPICE then uses for trtol. The whole d_cosim deck took 1,111 time points and 6,128 iterations over 4 us, as the macro without the logic does. The analog-only runs already used 7, so their accuracy is unchanged.
+Setting the ngspice variable xtrtol to 7, which XSPICE then uses for trtol, brought the whole d_cosim deck to 1,111 time points and 6,128 iterations over 4 us, as the macro without the logic takes. It did not last: in the CI run of 20 Dec 2026 the loop bench with xtrtol at 7 stopped on 'timestep too small' at a comparator trip at ff_cold, ff_hot and ss_hot (3.7 to 22 us), and the power bench at tt, and each started again at 1. The loop ran 114 us in 41.6 CPU minutes at tt with 7, about what the first cut's runs took at 1 over 82 us. The d_cosim benches therefore keep XSPICE's trtol of 1, and the loop bench stays the longest run of CI.
 
 reltol 1e-3 was tried as well and rejected: it shortened the oscillator's period by 4% (241.2 against 251.5 ns at code 68, tt), more than the count's dead band.
