@@ -343,12 +343,12 @@ proc ::bench::with_settings {what name settings command} {
     error "$what: the run failed with every numerical setting"
 }
 
-# The search starts near where each corner locks on the drawn core: the
-# tuned bench's codes (signoff sim, 20 Dec 2026), moved down by the 2.8% of
-# centre of the DAC's last reference change. A good guess saves a code or
-# two of the search. Mismatch samples run at tt.
+# The search starts where each corner locked on the drawn core in the CI
+# run of 20 Dec 2026 (ss_cold from its earlier codes, moved by the DAC's
+# last reference change). A good guess saves a code or two of the search.
+# Mismatch samples run at tt.
 proc ::bench::first_code {} {
-    set guesses {tt 61 ss_cold 86 ss_hot 120 ff_cold 9 ff_hot 45}
+    set guesses {tt 59 ss_cold 82 ss_hot 120 ff_cold 8 ff_hot 44}
     set corner [get corner]
     if {[dict exists $guesses $corner]} {
         return [dict get $guesses $corner]
