@@ -166,12 +166,13 @@ proc ::bench::supplies {{form ramped}} {
     return "${text}iref vdd iref 10u\nrref vdd iref 10meg\n"
 }
 
-# A small-signal session. The transient operating point runs 40 us in
-# 20 ns steps, long enough for the common modes to settle from zero at
-# every corner (startup settles within 6 us).
+# A small-signal session. The transient operating point runs 20 us in
+# 20 ns steps, three times the 6 us in which the start-up bench's common
+# modes settle from zero at every corner. At ss_cold most operating points
+# of the drawn core fall back on it, so its length sets the bench's time.
 proc ::bench::held_session {dir deck name} {
     set session [meas::spice_open $dir $deck $name]
-    meas::spice_cmd $session "optran 1 1 1 20n 40u 0"
+    meas::spice_cmd $session "optran 1 1 1 20n 20u 0"
     return $session
 }
 
