@@ -77,4 +77,23 @@ Start-up, startup bench (row startup, at most 10 us):
 
 The row holds at every crossing, and the oscillator runs at each.
 
-The filter's common mode, cmfb bench (rows cmfb_stability and node1_common_mode): not measured at any crossing. The bench stops before simulating with "netlist: node 0 of xwfb is not on feedback", because nelif_cmd no longer holds the wire load xwfb that the bench's split of the feedback node lists. The error comes from the netlist, so it stops the bench at every corner (checked at tt), and tests/bench/cmfb.test fails on it too.
+The filter's common mode, cmfb bench (rows cmfb_stability and node1_common_mode): not run at the crossings. When the other blocks were run, the bench stopped before simulating on a wire load that nelif_cmd no longer held; the bench was mended afterwards, and it runs at the five sign-off corners in CI.
+
+The drawn core, core bench of signoff/nelif_core.toml (row core_image_rejection, at least 22 dB), on the extracted biquad at code 60 with the DAC of 21 reference units (`signoff sim` on a scratch copy of the core's configuration with the crossings added, 20 Dec 2026):
+
+| Crossing | image_rejection_db | Gain at 2 MHz (dB) |
+|---|---|---|
+| ff_hot_low | 34.40 | 6.64 |
+| ss_cold_high | 34.85 | 7.21 |
+| ss_bcs_cold | 32.45 | 5.97 |
+| ss_bcs_hot | 35.43 | 6.99 |
+| ff_wcs_cold | 34.37 | 7.45 |
+| ff_wcs_hot | 35.55 | 6.26 |
+| tt_vdd_low | 35.33 | 7.29 |
+| tt_vddd_low | 34.82 | 7.28 |
+
+The oscillator kept in the macro is the first cut's, which the start-up runs above include. The switched-reference oscillator that was tried ran at six of these crossings too; its note gives the figures, and it chattered at ss_bcs_hot.
+
+## Summary
+
+Nothing failed at a crossing in the blocks of the macro: the DAC rows, the bias, vcm, start-up and the drawn core held at all eight. The cmfb bench was not run there.
