@@ -77,7 +77,20 @@ Start-up, startup bench (row startup, at most 10 us):
 
 The row holds at every crossing, and the oscillator runs at each.
 
-The filter's common mode, cmfb bench (rows cmfb_stability and node1_common_mode): not run at the crossings. When the other blocks were run, the bench stopped before simulating on a wire load that nelif_cmd no longer held; the bench was mended afterwards, and it runs at the five sign-off corners in CI.
+The filter's common mode, cmfb bench (rows cmfb_stability, at least 45 degrees, and node1_common_mode, at most 40 mV), with the drawn core's extracted netlist in the macro and the detector loops split in the biquad's schematic (`signoff sim` on a scratch copy of the configuration with the crossings added, 20 Dec 2026):
+
+| Crossing | phase_margin_deg | node1_offset_mv | node2_offset_mv | osc_cm_offset_mv |
+|---|---|---|---|---|
+| ff_hot_low | 69.91 | 13.99 | 30.26 | 30.96 |
+| ss_cold_high | not measured | | | |
+| ss_bcs_cold | 57.50 | 16.88 | 27.45 | 27.65 |
+| ss_bcs_hot | 70.06 | 21.01 | 39.82 | 41.63 |
+| ff_wcs_cold | 48.45 | 4.14 | 16.40 | 16.42 |
+| ff_wcs_hot | 63.81 | 4.81 | 22.21 | 22.22 |
+| tt_vdd_low | 61.66 | 16.67 | 30.28 | 30.61 |
+| tt_vddd_low | 58.88 | 7.39 | 23.74 | 23.81 |
+
+Both rows hold where measured. At ss_cold_high the run had not finished within the scratch configuration's 10 minutes, because most of its operating points fall back on a transient at -40 C; it was not run again.
 
 The drawn core, core bench of signoff/nelif_core.toml (row core_image_rejection, at least 22 dB), on the extracted biquad at code 60 with the DAC of 21 reference units (`signoff sim` on a scratch copy of the core's configuration with the crossings added, 20 Dec 2026):
 
@@ -96,4 +109,4 @@ The oscillator kept in the macro is the first cut's, which the start-up runs abo
 
 ## Summary
 
-Nothing failed at a crossing in the blocks of the macro: the DAC rows, the bias, vcm, start-up and the drawn core held at all eight. The cmfb bench was not run there.
+Nothing failed at a crossing in the blocks of the macro: the DAC rows, the bias, vcm, start-up and the drawn core held at all eight, and the common-mode loops at the seven where the cmfb bench finished. The lowest margin was the common-mode loop's 48.5 degrees at ff with worst-case passives and -40 C.
