@@ -44,7 +44,37 @@ with an empty HOME, `signoff run` under `make check`). Rows marked
 macro on transistors; the rest of the macro is schematic. There is no
 real-number model yet.
 
-@RESULTS@
+| Row | Limit | tt | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| centre_tuned | at most 4% | 0.71% | 13.72% at ss_cold (4), 5.45% at ss_hot, 4.84% at ff_hot | extracted | not met |
+| centre_tuned_mismatch (project) | at most 4% | 1.46 to 12.0% over 20 samples | 12.0% | extracted | not met |
+| image_rejection | at least 22 dB | 34.94 dB | 33.98 dB at ss_cold (4) | extracted | met |
+| image_rejection_mismatch | at least 22 dB | 32.44 dB, worst of 20 samples | | extracted | met |
+| noise | at most 100 nV/rtHz | 76.41 | 92.85 at ff_hot | extracted | met |
+| bandwidth (project) | 0.954 to 1.166 MHz | 1.089 MHz | 1.26 MHz at ss_cold (4), 1.184 MHz at ss_hot | extracted | not met |
+| hd3 | at most -30 dBc | -40.25 dBc | -35.03 dBc at ff_cold | extracted | met |
+| power | at most 400 uW | 273.7 uW (2) | tt only | schematic core | met |
+| function (tone rejection) | at least 22 dB | @FUNC@ (3) | | extracted | @FUNCST@ |
+| function_pass | at least 3 dB | @PASS@ (3) | | extracted | @PASSST@ |
+| lock_windows | at most 3 | @LOCKW@ (3) | | extracted | @LOCKWST@ |
+| lock_hold | at most 1 code | @HOLD@ (3) | | extracted | @HOLDST@ |
+| dac_step | at most 1% | 0.72% | 0.950% at ff_cold | extracted | met (1) |
+| dac_range | at least 2% | 34.9% | 6.78% at ss_hot | extracted | met (1) |
+| cmfb_stability | at least 45 deg | 60.1 deg | 52.0 deg at ff_cold | schematic core (5) | met (1) |
+| node1_common_mode (project) | at most 40 mV | 11.5 mV | 24.9 mV at ss_hot | schematic core (5) | met (1) |
+| startup | at most 10 us | 4.14 us | 4.81 us at ss_cold | extracted | met (1) |
+| core_image_rejection (drawn core alone) | at least 22 dB | 35.05 dB | 29.60 dB at ff_cold | extracted | met |
+| model, logic bench and flow rows | | | | | not built |
+
+Notes on the table:
+
+1. The CI run was stopped after 70 minutes (see below), before these benches had finished at ss_cold (dac, cmfb) and ff_cold (startup); the worst corner is that of the corners that finished.
+2. `signoff sim` at tt on 20 Dec 2026, on the schematic core before the DAC's last reference change and before the CI run; the CI run's power run did not finish.
+3. `signoff sim` of the loop bench at tt on 20 Dec 2026, after the loop bench was split in two parts; the CI run's loop runs did not finish. The other corners were not run after the split.
+4. The CI run's tuned run at ss_cold did not finish in time; the ss_cold figures are from `signoff sim` of the tuned bench at ss_cold on 20 Dec 2026 (locked codes 85 to 88, 22 minutes of CPU).
+5. The detector loops are split in the biquad's schematic, since a split cannot be placed in the flat extracted netlist; the rest of the macro around them is extracted.
+
+The drawn core passes DRC with zero errors and LVS with a match, and its row holds at every corner (`signoff run signoff/nelif_core.toml`, SIGNOFF PASS, 20 Dec 2026). It measures 611 by 509 um (310,780 um2).
 
 The power figure adds the logic's current from the mapped netlist over 1 us
 of counting, an estimate, to the analog current over one window.
@@ -94,7 +124,33 @@ It runs the tests of the measurement procedures, the benches' own
 procedures and the logic, then `signoff run` on every configuration in
 `signoff/`.
 
-@CITIME@
+The last full CI run (`.ci/run` on a clean clone with an empty HOME, 20 Dec
+2026, on this machine's 8 cores) was stopped after 70 minutes. By then it
+had built everything, passed the tests and finished the tuned runs but
+ss_cold, every hd3 run, and most of the dac, cmfb and start-up runs. Each of
+its five loop runs had stopped once on 'timestep too small' with a
+truncation tolerance of 7 and started again, which would have run past its
+time-out. Since then the d_cosim benches keep XSPICE's tolerance of 1 from
+the start, the loop bench runs its lock and hold parts side by side, the
+small-signal sessions take a 20 us transient operating point, and the
+time-outs follow the drawn core's runs. No CI time is recorded for this
+state. From the runs above it is estimated at 70 to 90 minutes on 8 cores
+and about 600 CPU minutes, well over the 30 minutes and 180 CPU minutes
+aimed at.
+
+CPU time of one run at tt, from the stopped CI run unless marked (single
+thread, on a machine busy with seven other runs):
+
+| Bench | Runs in CI | Minutes at tt |
+|---|---|---|
+| tuned | 5 corners, 20 samples, 5 for the planted fault | 4 (samples 5 on average, ss_cold about 30) |
+| loop | 5 | 42 as one run on the schematic core (`signoff sim`); split since |
+| hd3 | 5 | 3 |
+| dac | 5 | 3 (ss_cold over 19) |
+| cmfb | 5 | 2 (ss_cold over 9) |
+| startup | 5 | 9 |
+| power | 1 | 23 (`signoff sim`) |
+| core (signoff/nelif_core.toml, whole run) | 5 | 2.6 for DRC, LVS, extraction, the bench and the planted fault |
 
 ## Layout of the project
 
