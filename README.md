@@ -38,11 +38,13 @@ one device each by `scripts/merge_fingers.tcl`.
 
 ## Results
 
-The figures are from the CI run of 20 Dec 2026 (`.ci/run` on a clean clone
-with an empty HOME, `signoff run` under `make check`). Rows marked
-"extracted" simulate the drawn core's extracted netlist inside the whole
-macro on transistors; the rest of the macro is schematic. There is no
-real-number model yet.
+The figures come from the CI run of 20 Dec 2026 (`.ci/run` on a clean clone
+with an empty HOME, `signoff run` under `make check`), which was stopped
+before its end, and from single-bench runs where the notes under the table
+say so. Rows marked "extracted" simulate the drawn core's extracted netlist
+inside the whole macro on transistors; the rest of the macro is schematic.
+The drawn core's own row comes from `signoff run signoff/nelif_core.toml`.
+There is no real-number model yet.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -74,7 +76,13 @@ Notes on the table:
 4. The CI run's tuned run at ss_cold did not finish in time; the ss_cold figures are from `signoff sim` of the tuned bench at ss_cold on 20 Dec 2026 (locked codes 85 to 88, 22 minutes of CPU).
 5. The detector loops are split in the biquad's schematic, since a split cannot be placed in the flat extracted netlist; the rest of the macro around them is extracted.
 
-The drawn core passes DRC with zero errors and LVS with a match, and its row holds at every corner (`signoff run signoff/nelif_core.toml`, SIGNOFF PASS, 20 Dec 2026). It measures 611 by 509 um (310,780 um2).
+The drawn core passes DRC with zero errors and LVS with a match, its row
+holds at every corner and its planted layout fault fails LVS
+(`signoff run signoff/nelif_core.toml`, SIGNOFF PASS, 20 Dec 2026). It
+measures 611 by 509 um (310,780 um2). The planted cross-coupling fault,
+drawn and extracted with the patched schematic, gave image rejections of
+-34.1 to -35.2 dB at the five corners (`signoff run --only faults`,
+20 Dec 2026, stopped before its rerun of the unpatched row).
 
 The power figure adds the logic's current from the mapped netlist over 1 us
 of counting, an estimate, to the analog current over one window.
