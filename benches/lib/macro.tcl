@@ -91,18 +91,39 @@ proc ::bench::head {title {form whole}} {
     return $text
 }
 
-# The biquad comes from signoff's netlist where the configuration lists it
-# (drawn and extracted, or its schematic under --schematic), else from its
-# schematic here.
+# The biquad comes from signoff's netlist where the bench lists it (drawn
+# and extracted, or its schematic under --schematic). A bench that does not
+# list it simulates the hand-written schematic, which carries no wire loads
+# since the core is drawn, so the loads of the drawn nodes are added here:
+# per side, the extracted total less the part between the sides, and that
+# part between them (signoff extract, 20 Dec 2026, mean of the two sides).
 proc ::bench::biquad_include {} {
-    variable root
     set channel [open [get netlist]]
     set netlist [read $channel]
     close $channel
     if {[regexp -nocase {(?n)^\s*\.subckt\s+nelif_biquad\s} $netlist]} {
         return ""
     }
-    return ".include [file join $root spice nelif_biquad.sp]\n"
+    set loads {
+xwest_n1ip n1ip vss cparasitic c=263f
+xwest_n1in n1in vss cparasitic c=263f
+xwest_n1i n1ip n1in cparasitic c=61f
+xwest_n1qp n1qp vss cparasitic c=262f
+xwest_n1qn n1qn vss cparasitic c=262f
+xwest_n1q n1qp n1qn cparasitic c=61f
+xwest_out_ip out_ip vss cparasitic c=200f
+xwest_out_in out_in vss cparasitic c=200f
+xwest_out_i out_ip out_in cparasitic c=46f
+xwest_out_qp out_qp vss cparasitic c=200f
+xwest_out_qn out_qn vss cparasitic c=200f
+xwest_out_q out_qp out_qn cparasitic c=46f
+xwest_vbn vbn vss cparasitic c=1308f
+}
+    set text [read_spice nelif_biquad]
+    if {![regsub -nocase {(?n)^\.ends\s+nelif_biquad\s*$} $text "[string trim $loads]\n.ends nelif_biquad" text]} {
+        error "bench: nelif_biquad.sp has no '.ends nelif_biquad' line"
+    }
+    return "$text\n"
 }
 
 # The rows bound to the extracted core must not pass on the schematic, so

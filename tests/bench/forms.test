@@ -39,10 +39,18 @@ test forms-2.1 {a netlist that holds the biquad is not given the schematic too} 
     bench::biquad_include
 } -cleanup clean_runs -result {}
 
-test forms-2.2 {a netlist without the biquad gets its schematic} -body {
+test forms-2.2 {a netlist without the biquad gets its schematic with the drawn nodes' loads} -body {
     netlist_env ".subckt nelif_biquad_open a b\n.ends\n* .subckt nelif_biquad x\n"
-    bench::biquad_include
-} -cleanup clean_runs -match glob -result {.include */spice/nelif_biquad.sp*}
+    set text [bench::biquad_include]
+    set lines [bench::subckt_lines $text nelif_biquad]
+    set loads 0
+    foreach words $lines {
+        if {[lindex $words 3] eq "cparasitic"} {
+            incr loads
+        }
+    }
+    list [lindex $lines end] [lindex $lines end-1] $loads
+} -cleanup clean_runs -result {{.ends nelif_biquad} {xwest_vbn vbn vss cparasitic c=1308f} 13}
 
 test forms-4.1 {an extracted core is accepted} -body {
     netlist_env "* The cells of bench tuned\n* nelif_biquad, extracted by the project\n* nelif_biquad\n.subckt nelif_biquad a b\n.ends\n"

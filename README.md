@@ -30,9 +30,12 @@ held by 100 kOhm loads to vcm. The logic is `rtl/tune_ctrl.sv`.
 The complex biquad (`nelif_biquad`: both branches, detectors, node-1 loads
 and capacitors) is drawn by one Magic Tcl script, `layout/nelif_biquad.tcl`,
 from the kit's device generators, with I and Q as mirror images,
-common-centroid pairs and interleaved unit MIM arrays. Every macro bench
-simulates its extracted netlist, with Magic's parallel fingers merged into
-one device each by `scripts/merge_fingers.tcl`.
+common-centroid pairs and interleaved unit MIM arrays. The tuned, dac, cmfb
+and start-up benches simulate its extracted netlist, with Magic's parallel
+fingers merged into one device each by `scripts/merge_fingers.tcl`. The
+loop, hd3 and power benches, whose rows the specification sets on the
+hand-written circuit, simulate the schematic biquad with the extracted
+nodes' loads added.
 
 ![Drawn core](doc/layout.png)
 
@@ -56,10 +59,10 @@ There is no real-number model yet.
 | bandwidth (project) | 0.954 to 1.166 MHz | 1.089 MHz | 1.26 MHz at ss_cold (4), 1.184 MHz at ss_hot | extracted | not met |
 | hd3 | at most -30 dBc | -40.25 dBc | -35.03 dBc at ff_cold | extracted | met |
 | power | at most 400 uW | 273.7 uW (2) | tt only | schematic core | met |
-| function (tone rejection) | at least 22 dB | @FUNC@ (3) | | extracted | @FUNCST@ |
-| function_pass | at least 3 dB | @PASS@ (3) | | extracted | @PASSST@ |
-| lock_windows | at most 3 | @LOCKW@ (3) | | extracted | @LOCKWST@ |
-| lock_hold | at most 1 code | @HOLD@ (3) | | extracted | @HOLDST@ |
+| function (tone rejection) | at least 22 dB | 35.14 dB (3) | | schematic core (3) | met at tt |
+| function_pass | at least 3 dB | 7.24 dB (3) | | schematic core (3) | met at tt |
+| lock_windows | at most 3 | 2 (3) | | schematic core (3) | met at tt |
+| lock_hold | at most 1 code | 0 (3) | | schematic core (3) | met at tt |
 | dac_step | at most 1% | 0.72% | 0.950% at ff_cold | extracted | met (1) |
 | dac_range | at least 2% | 34.9% | 6.78% at ss_hot | extracted | met (1) |
 | cmfb_stability | at least 45 deg | 60.1 deg | 52.0 deg at ff_cold | schematic core (5) | met (1) |
@@ -72,7 +75,7 @@ Notes on the table:
 
 1. The CI run was stopped after 70 minutes (see below), before these benches had finished at ss_cold (dac, cmfb) and ff_cold (startup); the worst corner is that of the corners that finished.
 2. `signoff sim` at tt on 20 Dec 2026, on the schematic core before the DAC's last reference change and before the CI run; the CI run's power run did not finish.
-3. `signoff sim` of the loop bench at tt on 20 Dec 2026, after the loop bench was split in two parts; the CI run's loop runs did not finish. The other corners were not run after the split.
+3. `signoff sim` of the loop bench at tt on 20 Dec 2026, as one run on the hand-written core without the drawn nodes' loads and before the DAC's last reference change. The CI run's loop runs did not finish, and the bench's present form (two parts side by side, drawn nodes' loads on the hand-written core) was not run to its end at any corner.
 4. The CI run's tuned run at ss_cold did not finish in time; the ss_cold figures are from `signoff sim` of the tuned bench at ss_cold on 20 Dec 2026 (locked codes 85 to 88, 22 minutes of CPU).
 5. The detector loops are split in the biquad's schematic, since a split cannot be placed in the flat extracted netlist; the rest of the macro around them is extracted.
 
