@@ -75,7 +75,7 @@ Notes on the table:
 
 1. The CI run was stopped after 70 minutes (see below), before these benches had finished at ss_cold (dac, cmfb) and ff_cold (startup); the worst corner is that of the corners that finished.
 2. `signoff sim` at tt on 20 Dec 2026, on the schematic core before the DAC's last reference change and before the CI run; the CI run's power run did not finish.
-3. `signoff sim` of the loop bench at tt on 20 Dec 2026, as one run on the hand-written core without the drawn nodes' loads and before the DAC's last reference change. The CI run's loop runs did not finish, and the bench's present form (two parts side by side, drawn nodes' loads on the hand-written core) was not run to its end at any corner.
+3. `signoff sim` of the loop bench at tt on 20 Dec 2026, as one run on the hand-written core without the drawn nodes' loads and before the DAC's last reference change. The CI run's loop runs did not finish, and the bench's present form (the drawn nodes' loads on the hand-written core, XSPICE's truncation tolerance of 1) was not run to its end at any corner.
 4. The CI run's tuned run at ss_cold did not finish in time; the ss_cold figures are from `signoff sim` of the tuned bench at ss_cold on 20 Dec 2026 (locked codes 85 to 88, 22 minutes of CPU).
 5. The detector loops are split in the biquad's schematic, since a split cannot be placed in the flat extracted netlist; the rest of the macro around them is extracted.
 
@@ -142,7 +142,8 @@ ss_cold, every hd3 run, and most of the dac, cmfb and start-up runs. Each of
 its five loop runs had stopped once on 'timestep too small' with a
 truncation tolerance of 7 and started again, which would have run past its
 time-out. Since then the d_cosim benches keep XSPICE's tolerance of 1 from
-the start, the loop bench runs its lock and hold parts side by side, the
+the start, the loop, hd3 and power benches simulate the hand-written biquad
+with the drawn nodes' loads, the
 small-signal sessions take a 20 us transient operating point, and the
 time-outs follow the drawn core's runs. No CI time is recorded for this
 state. From the runs above it is estimated at 70 to 90 minutes on 8 cores
@@ -155,7 +156,7 @@ thread, on a machine busy with seven other runs):
 | Bench | Runs in CI | Minutes at tt |
 |---|---|---|
 | tuned | 5 corners, 20 samples, 5 for the planted fault | 4 (samples 5 on average, ss_cold about 30) |
-| loop | 5 | 42 as one run on the schematic core (`signoff sim`); split since |
+| loop | 5 | 42 on the schematic core without loads (`signoff sim`) |
 | hd3 | 5 | 3 |
 | dac | 5 | 3 (ss_cold over 19) |
 | cmfb | 5 | 2 (ss_cold over 9) |
