@@ -97,11 +97,15 @@ proc ::bench::head {title {form whole}} {
 # since the core is drawn, so the loads of the drawn nodes are added here:
 # per side, the extracted total less the part between the sides, and that
 # part between them (signoff extract, 20 Dec 2026, mean of the two sides).
-proc ::bench::biquad_include {} {
+proc ::bench::netlist_text {} {
     set channel [open [get netlist]]
-    set netlist [read $channel]
+    set text [read $channel]
     close $channel
-    if {[regexp -nocase {(?n)^\s*\.subckt\s+nelif_biquad\s} $netlist]} {
+    return $text
+}
+
+proc ::bench::biquad_include {} {
+    if {[regexp -nocase {(?n)^\s*\.subckt\s+nelif_biquad\s} [netlist_text]]} {
         return ""
     }
     set loads {
@@ -129,9 +133,7 @@ xwest_vbn vbn vss cparasitic c=1308f
 # The rows bound to the extracted core must not pass on the schematic, so
 # a bench that judges them stops when signoff hands it anything else.
 proc ::bench::require_extracted {cell} {
-    set channel [open [get netlist]]
-    set netlist [read $channel]
-    close $channel
+    set netlist [netlist_text]
     if {![regexp -nocase "(?n)^\\*\\s*$cell, extracted" $netlist]
             || ![regexp -nocase "(?n)^\\s*\\.subckt\\s+$cell\\s" $netlist]} {
         error "bench: the netlist holds no extracted $cell, and the rows of this bench are bound to it"
