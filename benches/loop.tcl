@@ -157,8 +157,10 @@ append deck [bench::supplies] [bench::macro] [stimulus $forced] [bench::limiter]
 
 # XSPICE runs this deck with a truncation tolerance of 1. With 7 instead
 # (xtrtol), three of five corners stopped on 'timestep too small' at a
-# comparator trip in the CI run of 20 Dec 2026, so the default stays.
-set result [bench::with_settings loop loop {{}} [list run_loop $deck $forced]]
+# comparator trip in the CI run of 20 Dec 2026, so the default stays. A run
+# that still stops starts again with a tighter reltol, given as a command.
+set result [bench::with_settings loop loop {{} {option reltol=5e-5}} \
+    [list run_loop $deck $forced]]
 set lock_at_release [dict get $result lock_at_release]
 set windows [dict get $result windows]
 set tones [dict get $result tones]
