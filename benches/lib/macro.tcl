@@ -108,21 +108,14 @@ proc ::bench::biquad_include {} {
     if {[regexp -nocase {(?n)^\s*\.subckt\s+nelif_biquad\s} [netlist_text]]} {
         return ""
     }
-    set loads {
-xwest_n1ip n1ip vss cparasitic c=263f
-xwest_n1in n1in vss cparasitic c=263f
-xwest_n1i n1ip n1in cparasitic c=61f
-xwest_n1qp n1qp vss cparasitic c=262f
-xwest_n1qn n1qn vss cparasitic c=262f
-xwest_n1q n1qp n1qn cparasitic c=61f
-xwest_out_ip out_ip vss cparasitic c=200f
-xwest_out_in out_in vss cparasitic c=200f
-xwest_out_i out_ip out_in cparasitic c=46f
-xwest_out_qp out_qp vss cparasitic c=200f
-xwest_out_qn out_qn vss cparasitic c=200f
-xwest_out_q out_qp out_qn cparasitic c=46f
-xwest_vbn vbn vss cparasitic c=1308f
-}
+    # node pair, to vss a side, between the sides (fF)
+    set loads ""
+    foreach {pair side between} {n1i 263 61 n1q 262 61 out_i 200 46 out_q 200 46} {
+        append loads "xwest_${pair}p ${pair}p vss cparasitic c=${side}f\n"
+        append loads "xwest_${pair}n ${pair}n vss cparasitic c=${side}f\n"
+        append loads "xwest_$pair ${pair}p ${pair}n cparasitic c=${between}f\n"
+    }
+    append loads "xwest_vbn vbn vss cparasitic c=1308f"
     set text [read_spice nelif_biquad]
     if {![regsub -nocase {(?n)^\.ends\s+nelif_biquad\s*$} $text "[string trim $loads]\n.ends nelif_biquad" text]} {
         error "bench: nelif_biquad.sp has no '.ends nelif_biquad' line"
