@@ -42,7 +42,7 @@ proc solve {session_name deck name code probes} {
     upvar 1 $session_name session
     set print "op\nprint [join [lmap net [concat vcm $probes] {string cat v( $net )}]]"
     foreach setting {1 0} {
-        if {![catch {meas::spice_cmd $session "option noopiter=$setting\n$print"} text]
+        if {![catch {bench::analysis $session "option noopiter=$setting\n$print"} text]
             && [meas::printed_value $text v(vcm)] > [bench::get vdd] / 4.0} {
             return $text
         }

@@ -53,7 +53,7 @@ proc measure_law {dir} {
 proc sweep_gain {session name band} {
     lassign $band low high
     set path [file join [bench::get dir] $name.txt]
-    meas::spice_cmd $session [join [list "ac dec 500 $low $high" \
+    bench::analysis $session [join [list "ac dec 500 $low $high" \
         "let gain_i = mag(v(out_ip,out_in))" \
         "set wr_singlescale" "set wr_vecnames" "wrdata $path gain_i"] \n]
     set table [meas::read_table $path]

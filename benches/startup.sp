@@ -44,31 +44,26 @@ clim_out_in out_in 0 50f
 clim_out_qp out_qp 0 50f
 clim_out_qn out_qn 0 50f
 
-* A whole-macro transient with the default truncation tolerance stopped on
-* 'timestep too small' at a comparator trip (ff_cold, 3 us, with the
-* switched-reference oscillator); trtol = 1 takes shorter steps into trips.
-.option trtol=1
-
 .control
 save v(vdd) v(vcm) v(osc) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 + v(xmacro.xfilter.n1ip) v(xmacro.xfilter.n1in) v(xmacro.xfilter.n1qp) v(xmacro.xfilter.n1qn)
-tran 2n 15u 0 10n uic
+tran 2n 12u 0 10n uic
 
 * FINAL VALUES
 * Each quantity counts as settled once it stays in its band up to the end.
 * Its final value is the mean of the last microsecond, so a quantity that
-* still leaves the band after 14 us has not settled. The settle times are
+* still leaves the band after 11 us has not settled. The settle times are
 * taken from vectors, because a 'meas when' that finds nothing would fail
 * the run instead of reporting an unsettled macro.
 let cm_node1_i = (v(xmacro.xfilter.n1ip) + v(xmacro.xfilter.n1in)) / 2
 let cm_node1_q = (v(xmacro.xfilter.n1qp) + v(xmacro.xfilter.n1qn)) / 2
 let cm_node2_i = (v(out_ip) + v(out_in)) / 2
 let cm_node2_q = (v(out_qp) + v(out_qn)) / 2
-meas tran vcm_final_v avg v(vcm) from=14u to=15u
-meas tran node1_i_final_v avg cm_node1_i from=14u to=15u
-meas tran node1_q_final_v avg cm_node1_q from=14u to=15u
-meas tran node2_i_final_v avg cm_node2_i from=14u to=15u
-meas tran node2_q_final_v avg cm_node2_q from=14u to=15u
+meas tran vcm_final_v avg v(vcm) from=11u to=12u
+meas tran node1_i_final_v avg cm_node1_i from=11u to=12u
+meas tran node1_q_final_v avg cm_node1_q from=11u to=12u
+meas tran node2_i_final_v avg cm_node2_i from=11u to=12u
+meas tran node2_q_final_v avg cm_node2_q from=11u to=12u
 
 * LAST TIME OUTSIDE EACH BAND
 let outside_vcm = abs(v(vcm) - vcm_final_v) gt 0.01 * vcm_final_v
@@ -85,7 +80,7 @@ let osc_threshold = vecmax(v(vdd)) / 2
 let osc_high = v(osc) gt osc_threshold
 let points = length(osc_high)
 let osc_rising = osc_high[1,points-1] * (1 - osc_high[0,points-2])
-let osc_late = time[1,points-1] ge 14u
+let osc_late = time[1,points-1] ge 11u
 let osc_edges = mean(osc_rising) * length(osc_rising)
 let osc_late_edges = mean(osc_rising * osc_late) * length(osc_rising)
 let osc_fifth_us = 100
@@ -99,7 +94,7 @@ end
 let node_settle_us = (node1_settle_us + node2_settle_us + abs(node1_settle_us - node2_settle_us)) / 2
 let cm_settle_us = (vcm_settle_us + node_settle_us + abs(vcm_settle_us - node_settle_us)) / 2
 let settle_us = (cm_settle_us + osc_fifth_us + abs(cm_settle_us - osc_fifth_us)) / 2
-if cm_settle_us ge 14
+if cm_settle_us ge 11
   echo "startup: a common mode still leaves its band in the last microsecond"
   let settle_us = 100
 end

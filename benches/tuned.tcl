@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] lib macro.tcl]
 # point of the code stays the starting guess of the next analysis.
 proc sweep_plot {session sign} {
     set table [file join [bench::get dir] sweep.txt]
-    meas::spice_cmd $session [join [list \
+    bench::analysis $session [join [list \
         "alter vsqp acphase = [expr {90 * $sign}]" \
         "alter vsqn acphase = [expr {180 + 90 * $sign}]" \
         "ac lin 240 25k 6e6" \
@@ -90,7 +90,7 @@ foreach code $codes {
     lappend rejections [meas::rejection_db $wanted_i [at_frequency $image gain_i 2e6] \
         $wanted_q [at_frequency $image gain_q 2e6]]
 
-    set text [meas::spice_cmd $session [join [list \
+    set text [bench::analysis $session [join [list \
         "alter vsqp acphase = -90" "alter vsqn acphase = 90" \
         "noise v(out_ip,out_in) vsip lin 1 2e6 2e6" \
         "print onoise_spectrum"] \n]]

@@ -182,14 +182,30 @@ proc ::bench::supplies {{form ramped}} {
     return "${text}iref vdd iref 10u\nrref vdd iref 10meg\n"
 }
 
-# A small-signal session. The transient operating point runs 20 us in
-# 20 ns steps, three times the 6 us in which the start-up bench's common
-# modes settle from zero at every corner. At ss_cold most operating points
-# of the drawn core fall back on it, so its length sets the bench's time.
+# A small-signal session. gmin stepping comes first (optran's first flag
+# turns the plain Newton start off): in a tuned run at tt every plain
+# Newton start on the drawn core failed on a singular first matrix, at
+# inner nodes of the split resistors, and skipping it cut three operating
+# points from 48 to 20 s. Where gmin and source stepping fail too (most
+# codes at ss_cold), the transient operating point runs 12 us from zero,
+# twice the 6 us in which the start-up bench's common modes settle at every
+# corner.
 proc ::bench::held_session {dir deck name} {
     set session [meas::spice_open $dir $deck $name]
-    meas::spice_cmd $session "optran 1 1 1 20n 20u 0"
+    meas::spice_cmd $session "optran 0 1 1 50n 12u 0"
     return $session
+}
+
+# An analysis in a small-signal session. Once an operating point has
+# needed the transient fallback, the session takes the transient straight
+# away: at ss_cold the failed gmin and source stepping before it cost about
+# 70 s an operating point, and gmin stepping still found 1 of 9.
+proc ::bench::analysis {session commands} {
+    set text [meas::spice_cmd $session $commands]
+    if {[string match "*Transient op started*" $text]} {
+        meas::spice_cmd $session "optran 0 0 0 50n 12u 0"
+    }
+    return $text
 }
 
 # The code reaches the DAC through kit buffers on the logic supply, as it
@@ -297,20 +313,21 @@ proc ::bench::count_at {code} {
     return [count_window $session $start $code]
 }
 
-# Runs 2 us more and counts whole periods between the first and last rise.
-# A stretch with fewer than six periods is still starting up (the bias
-# settles slowest at 1.08 V and -40 C), so up to three more stretches follow
-# and the last one counts.
+# Runs 1.5 us more and counts whole periods between the first and last
+# rise. Any code near lock gives five rises in 1.5 us (3.3 MHz and up). A
+# stretch with fewer is still starting up (the bias settles slowest at
+# 1.08 V and -40 C), so up to three more stretches follow and the last one
+# counts.
 proc ::bench::count_window {session start code} {
     variable search
     set half [expr {[get vdd] / 2.0}]
     for {set stretch 0} {$stretch < 4} {incr stretch} {
-        set stop [expr {$start + 2e-6}]
+        set stop [expr {$start + 1.5e-6}]
         set from [format %.6g $start]
         set to [format %.6g $stop]
         set text [meas::spice_cmd $session [join [list \
             "stop when time = $to" resume \
-            "meas tran rise_count when v(osc)=$half rise=6 from=$from to=$to" \
+            "meas tran rise_count when v(osc)=$half rise=5 from=$from to=$to" \
             "meas tran rise_first when v(osc)=$half rise=1 from=$from to=$to" \
             "meas tran rise_second when v(osc)=$half rise=2 from=$from to=$to" \
             "meas tran rise_last when v(osc)=$half rise=last from=$from to=$to"] \n] \
@@ -319,7 +336,7 @@ proc ::bench::count_window {session start code} {
         if {![string match "*rise_count*failed*" $text]} {
             break
         }
-        note "code $code: fewer than six periods from $from s, running on"
+        note "code $code: fewer than five rises from $from s, running on"
         set start $stop
     }
     set count [meas::window_count [meas::printed_value $text rise_first] \
@@ -646,7 +663,7 @@ proc ::bench::measure_loop {session driven load sweep name} {
     set dir [get dir]
     set voltage [file join $dir ${name}_tv.txt]
     set current [file join $dir ${name}_ti.txt]
-    meas::spice_cmd $session [join [list \
+    analysis $session [join [list \
         "alter vinject acmag = 1" "alter iinject acmag = 0" "ac $sweep" \
         "let tv = -v($driven) / v($load)" \
         "set wr_singlescale" "set wr_vecnames" "wrdata $voltage tv" \

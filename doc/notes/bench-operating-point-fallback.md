@@ -21,3 +21,11 @@ In the CI run of 20 Dec 2026 the tuned and dac benches still stopped at ss_cold:
 ## Second fix
 
 The small-signal decks (tuned, dac and cmfb) now keep their supplies steady, with no ramp, and every session sets `optran 1 1 1 20n 40u 0`. The normal Newton, gmin and source stepping still come first, and the transient fallback then runs 40 us from zero with the supplies on, which settles the macro instead of leaving it at 0 V. On the failing deck at ss_cold, code 94 solved this way in 18 s to vcm 0.630 V and outputs at 0.607 V, where the ramped supplies had left vcm at 1.2 uV. The tuned bench at ss_cold then ran to its end (`signoff sim` at ss_cold, locked codes 93 to 95).
+
+## Third failure
+
+In a tuned run at tt on the drawn core (`signoff sim`, 20 Dec 2026) every operating point started with a singular matrix at inner nodes of the split resistors and then went on to gmin stepping, so the plain Newton start was wasted work each time. At ss_cold 8 of the 9 operating points of the same bench failed gmin and source stepping as well and ended in the transient fallback, and the filter part of the run took 12 minutes.
+
+## Third fix
+
+The sessions set `optran 0 1 1`, whose first flag turns the plain Newton start off. Three operating points and sweeps of the tt deck took 20 s against 48 s with it, both run side by side outside signoff. Once a session's operating point has needed the transient fallback, it sets `optran 0 0 0` and goes to the transient at once. The fallback runs 12 us in 50 ns steps instead of 20 us in 20 ns steps: on the ss_cold deck at code 86, 10 us gave the same vcm and outputs to 0.1 uV as 20 us.
