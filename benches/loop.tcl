@@ -1,11 +1,12 @@
 source [file join [file dirname [info script]] lib macro.tcl]
 
-# Test port sequence: reset is released at 2 us, test_en rises at 3 us,
-# seven test_clk pulses at 5 MHz shift the forced code in from 7.2 us (MSB
-# first, test_in changes on the falling edge), force_en rises at 9 us and
-# both fall at 14 us, after the 4 us quiet time. Windows are counted from
-# that release.
-set release 14e-6
+# Test port sequence: reset is released at 1 us, test_en rises at 1.5 us,
+# seven test_clk pulses at 5 MHz shift the forced code in from 2.2 us (MSB
+# first, test_in changes on the falling edge), force_en rises at 4 us and
+# both fall at 9 us, after the 4 us quiet time. The macro has started by
+# 5 us (start-up bench) and the forced code reaches the DAC at the third
+# reference edge, 6.5 us. Windows are counted from the release.
+set release 9e-6
 set window 32e-6
 set most_windows 4
 
@@ -14,7 +15,7 @@ proc port_sequence {code vddd} {
     set data "0 0"
     set previous 0
     for {set bit 6} {$bit >= 0} {incr bit -1} {
-        set start [expr {7.2e-6 + (6 - $bit) * 200e-9}]
+        set start [expr {2.2e-6 + (6 - $bit) * 200e-9}]
         set value [expr {(($code >> $bit) & 1) * $vddd}]
         append data " $start $previous [expr {$start + 2e-9}] $value"
         append clock " [expr {$start + 100e-9}] 0 [expr {$start + 102e-9}] $vddd"
@@ -31,11 +32,11 @@ proc stimulus {code} {
 * CLOCKS AND TEST PORT, 2 ns edges through 1 kOhm
 vclk clk_src 0 pulse(0 $vddd 0.5u 2n 2n 498n 1u)
 rclk clk_src clk_ref 1k
-vrst rst_src 0 pwl(0 0 2u 0 2.002u $vddd)
+vrst rst_src 0 pwl(0 0 1u 0 1.002u $vddd)
 rrst rst_src rst_n 1k
-vtest test_src 0 pwl(0 0 3u 0 3.002u $vddd 14u $vddd 14.002u 0)
+vtest test_src 0 pwl(0 0 1.5u 0 1.502u $vddd 9u $vddd 9.002u 0)
 rtest test_src test_en 1k
-vforce force_src 0 pwl(0 0 9u 0 9.002u $vddd 14u $vddd 14.002u 0)
+vforce force_src 0 pwl(0 0 4u 0 4.002u $vddd 9u $vddd 9.002u 0)
 rforce force_src force_en 1k
 vtclk tclk_src 0 pwl($clock)
 rtclk tclk_src test_clk 1k
@@ -107,7 +108,7 @@ proc run_loop {deck forced setting name} {
 proc loop_session {session forced} {
     global release window most_windows
     set dir [bench::get dir]
-    meas::spice_cmd $session "save v(out_ip) v(out_in) v(osc) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)\nstop when time = 13.9u\ntran 2n 400u 0 10n uic"
+    meas::spice_cmd $session "save v(out_ip) v(out_in) v(osc) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)\nstop when time = [format %.6g [expr {$release - 0.1e-6}]]\ntran 2n 400u 0 10n uic"
 
     # The forced code must be in place, and lock low, when the port lets go
     lassign [read_state $session $release] applied lock_at_release
@@ -155,11 +156,12 @@ set deck [bench::head "loop: macro with tune_ctrl in d_cosim"]
 append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
 append deck [bench::supplies] [bench::macro] [stimulus $forced] [bench::limiter]
 
-# XSPICE runs this deck with a truncation tolerance of 1. With 7 instead
-# (xtrtol), three of five corners stopped on 'timestep too small' at a
-# comparator trip in the CI run of 20 Dec 2026, so the default stays. A run
-# that still stops starts again with a tighter reltol, given as a command.
-set result [bench::with_settings loop loop {{} {option reltol=5e-5}} \
+# XSPICE runs this deck with a truncation tolerance of 1 (xtrtol). 3 takes
+# a quarter less time (24 us at ff_cold in 733 against 995 s, run outside
+# signoff on 20 Dec 2026), where 7 stopped on 'timestep too small' at a
+# comparator trip at three corners. A run that stops starts again at 1, and
+# then with a tighter reltol, each given as a command.
+set result [bench::with_settings loop loop {{set xtrtol=3} {} {option reltol=5e-5}} \
     [list run_loop $deck $forced]]
 set lock_at_release [dict get $result lock_at_release]
 set windows [dict get $result windows]

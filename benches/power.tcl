@@ -1,13 +1,14 @@
 source [file join [file dirname [info script]] lib macro.tcl]
 
-# The analog macro with tune_ctrl in d_cosim draws vdd over one window. The
+# The analog macro with tune_ctrl in d_cosim draws vdd over 6 us of a
+# counting window, six reference cycles and 24 oscillator periods. The
 # mapped netlist of tune_ctrl alone, clocked by 4 MHz and 1 MHz sources with
 # real edges, draws vddd at the reset code 64, where 4 MHz counts 128 and the
-# code holds. One whole window of the mapped netlist takes over an hour on
-# one thread (about 3,000 transistors), so its current is averaged over 1 us
-# of steady counting, 4 oscillator cycles and one reference cycle, and taken
-# as the window's. The update at the window's end, once in 32 us, is left
-# out, so the logic's figure is an estimate.
+# code holds. Its current is averaged over 1 us of steady counting, 4
+# oscillator cycles and one reference cycle, since the mapped netlist
+# (about 3,000 transistors) simulates at about 3 minutes a microsecond on
+# one thread. The update at the window's end, once in 32 us, is left out
+# of both, so the figure is an estimate.
 
 bench::setup
 set dir [bench::get dir]
@@ -15,8 +16,10 @@ set vdd [bench::get vdd]
 set vddd [bench::get vddd]
 
 # ANALOG MACRO
-# Reset ends at 2 us. The window runs from 10 to 42 us, once the bias, vcm
-# and the oscillator have settled.
+# Reset ends at 2 us. The average runs from 6 to 12 us, once the bias, vcm
+# and the oscillator have settled (within 5 us at every corner in the
+# start-up bench). XSPICE's truncation tolerance is 3 first, as in the loop
+# bench, and 1 after a time-step stop.
 set deck [bench::head "power: analog macro with tune_ctrl in d_cosim"]
 append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
 append deck [bench::supplies] [bench::macro] [bench::limiter] "
@@ -30,14 +33,19 @@ rsip vcm in_ip 2k noisy=0
 rsin vcm in_in 2k noisy=0
 rsqp vcm in_qp 2k noisy=0
 rsqn vcm in_qn 2k noisy=0
-.control
-save i(vsupply) v(osc)
-tran 2n 42u 0 10n uic
-meas tran analog_current avg i(vsupply) from=10u to=42u
+"
+
+proc run_analog {deck setting name} {
+    append deck ".control\n$setting" {save i(vsupply) v(osc)
+tran 2n 12u 0 10n uic
+meas tran analog_current avg i(vsupply) from=6u to=12u
 .endc
 .end
-"
-set text [meas::spice_batch $dir $deck analog]
+}
+    return [meas::spice_batch [bench::get dir] $deck $name]
+}
+
+set text [bench::with_settings power analog {{set xtrtol=3} {}} [list run_analog $deck]]
 set analog_ua [expr {-1e6 * [meas::printed_value $text analog_current]}]
 
 # MAPPED LOGIC
@@ -49,7 +57,7 @@ vclk clk_src 0 pulse(0 $vddd 0 2n 2n 498n 1u)
 rclk clk_src clk_ref 1k
 vosc osc_src 0 pulse(0 $vddd 37n 2n 2n 123n 250n)
 rosc osc_src osc 1k
-vrst rst_n 0 pwl(0 0 1.5u 0 1.502u $vddd)
+vrst rst_n 0 pwl(0 0 0.5u 0 0.502u $vddd)
 xlogic clk_ref rst_n osc 0 0 0 0
 + code0 code1 code2 code3 code4 code5 code6 test_out osc_out lock vddd 0 tune_ctrl_mapped
 ccode0 code0 0 10f
@@ -62,10 +70,10 @@ ccode6 code6 0 10f
 clock lock 0 10f
 .control
 save i(vlogic) v(code6) v(lock)
-tran 1n 3.05u 0 5n
-meas tran logic_current avg i(vlogic) from=2u to=3u
-meas tran logic_code6 find v(code6) at=3u
-meas tran logic_end find v(code6) at=3.04u
+tran 1n 2.05u 0 5n
+meas tran logic_current avg i(vlogic) from=1u to=2u
+meas tran logic_code6 find v(code6) at=2u
+meas tran logic_end find v(code6) at=2.04u
 .endc
 .end
 "

@@ -44,6 +44,10 @@ clim_out_in out_in 0 50f
 clim_out_qp out_qp 0 50f
 clim_out_qn out_qn 0 50f
 
+* With the default truncation tolerance the run stopped on 'timestep too
+* small' at iref at ff_hot (5.7 us); trtol = 1 takes shorter steps there.
+.option trtol=1
+
 .control
 save v(vdd) v(vcm) v(osc) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 + v(xmacro.xfilter.n1ip) v(xmacro.xfilter.n1in) v(xmacro.xfilter.n1qp) v(xmacro.xfilter.n1qn)

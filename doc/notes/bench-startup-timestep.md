@@ -12,4 +12,8 @@ The deck sets reltol to 5e-5. The run then completes at tt in about 80 s. A cshu
 
 ## Later changes
 
-The deck later set trtol to 1 in place of the tighter reltol, for the switched-reference oscillator, which stopped at its first comparator trips at ff_cold. That oscillator is not in the macro, and the deck now runs with the project's options alone. `signoff sim` of the bench on 20 Dec 2026 ran through at tt, ss_cold and ff_cold (settled in 4.14, 4.81 and 3.64 us) in 231, 241 and 363 s, against about 9 minutes at tt with trtol at 1. The run is 12 us long, with its final values taken over the last microsecond, which leaves 7 us after the slowest settling seen.
+The deck later set trtol to 1 in place of the tighter reltol, for the switched-reference oscillator, which stopped at its first comparator trips at ff_cold. That oscillator is not in the macro, and on 20 Dec 2026 the deck was run with the project's options alone (`signoff sim`, 12 us): tt, ss_cold, ss_hot and ff_cold ran through (settled in 4.14, 4.81, 4.72 and 3.64 us, in 231, 241, 162 and 363 s), but ff_hot stopped on 'timestep too small, trouble with node iref' at 5.7 us. The deck keeps trtol at 1.
+
+The run is now 12 us long instead of 15, with its final values taken over the last microsecond, which leaves 7 us after the slowest settling seen.
+
+Outside signoff, the ff_hot deck to 8 us stopped at 5.7 us as it stands and with gshunt 1e-12. It ran through without the 10 pF MIM on iref, with an ideal 10 pF capacitor in its place, with trtol 1 and with chgtol 1e-15. The kit's MIM model has 55 mOhm in series with its capacitor, which puts a sub-picosecond node next to iref, but any change of option or circuit moves these stops, so one run each proves no cause.

@@ -24,3 +24,16 @@ The events themselves cost little. Any XSPICE digital instance sets the truncati
 Setting the ngspice variable xtrtol to 7, which XSPICE then uses for trtol, brought the whole d_cosim deck to 1,111 time points and 6,128 iterations over 4 us, as the macro without the logic takes. It did not last: in the CI run of 20 Dec 2026 the loop bench with xtrtol at 7 stopped on 'timestep too small' at a comparator trip at ff_cold, ff_hot and ss_hot (3.7 to 22 us), and the power bench at tt, and each started again at 1. The loop ran 114 us in 41.6 CPU minutes at tt with 7, about what the first cut's runs took at 1 over 82 us. The d_cosim benches therefore keep XSPICE's trtol of 1, and the loop bench stays the longest run of CI.
 
 reltol 1e-3 was tried as well and rejected: it shortened the oscillator's period by 4% (241.2 against 251.5 ns at code 68, tt), more than the count's dead band.
+
+## Third setting
+
+The loop deck at ff_cold was run to 24 us outside signoff on 20 Dec 2026 with xtrtol at 1, 2, 3 and 7, four runs side by side:
+
+| xtrtol | Accepted time points | Newton iterations | CPU time |
+|---|---|---|---|
+| 1 | 31,491 | 159,613 | 995 s |
+| 2 | 25,202 | 136,457 | 850 s |
+| 3 | 21,829 | 119,399 | 733 s |
+| 7 | stopped at 13.1 us | | |
+
+The loop bench now starts at 3, which takes a quarter less time than 1. A run that stops on a time step starts again at 1, and then at 1 with reltol 5e-5.
