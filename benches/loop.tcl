@@ -79,97 +79,145 @@ proc read_state {session time} {
     return [list $code $lock]
 }
 
-bench::setup
-set dir [bench::get dir]
-
-# FORCED CODE
-set codes [bench::locked_codes "loop: trim search" down]
-set forced [expr {max(0, [tcl::mathfunc::min {*}$codes] - 1)}]
-bench::note "forcing code $forced, one below the locked codes $codes"
-
 # WHOLE MACRO WITH THE LOGIC
-# One paused transient: the port sequence, the windows until lock, then one
-# window with the tones. It runs again from the start with another numerical
-# setting when ngspice stops on 'timestep too small'.
-proc run_loop {deck forced setting name} {
-    global release window most_windows
-    set dir [bench::get dir]
-    set session [meas::spice_open $dir $deck $name]
+# Each part is one paused transient of the whole macro from the supply
+# ramp: the port sequence, then its windows.
+#   lock   forced one code below the locked codes, released, and read
+#          window by window until lock
+#   hold   forced at the lowest locked code and released for one window
+#          that carries the wanted tone for 16 us, then the image; its end
+#          shows whether the code held
+# The parts run side by side in folders of their own, so that a corner
+# takes the time of the lock part, 77 us from the ramp when lock comes in
+# two windows, against 109 us for both in one run.
+proc run_loop {part deck forced setting name} {
+    set session [meas::spice_open [bench::get dir] $deck $name]
     try {
         if {[string trim $setting] ne ""} {
             meas::spice_cmd $session [string trim $setting]
         }
-        return [loop_session $session $forced]
+        return [loop_session $session $forced $part]
     } finally {
         catch {meas::spice_close $session}
     }
 }
 
-proc loop_session {session forced} {
+proc loop_session {session forced part} {
     global release window most_windows
-    set dir [bench::get dir]
     meas::spice_cmd $session "save v(out_ip) v(out_in) v(osc) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)\nstop when time = [format %.6g [expr {$release - 0.1e-6}]]\ntran 2n 400u 0 10n uic"
 
     # The forced code must be in place, and lock low, when the port lets go
     lassign [read_state $session $release] applied lock_at_release
-    bench::note "at release: code $applied, lock $lock_at_release"
+    bench::note "$part: at release: code $applied, lock $lock_at_release"
     if {$applied != $forced} {
         error "loop: the test port applied code $applied, not the forced $forced"
     }
 
-    # Windows until lock. The logic restarts its window two clk_ref edges
-    # after the release and steps at the window's last edge, so each state
-    # is read 4 us into the next window.
+    # The logic restarts its window two clk_ref edges after the release and
+    # steps at the window's last edge, so each state is read 4 us into the
+    # next window.
     set windows {}
-    set time [expr {$release + 4e-6}]
-    while {[llength $windows] < $most_windows} {
-        set time [expr {$time + $window}]
-        set state [read_state $session $time]
-        lappend windows $state
-        bench::note "window [llength $windows]: code [lindex $state 0], lock [lindex $state 1]"
-        if {[lindex $state 1]} {
-            break
-        }
-    }
-
-    # The window after lock carries the wanted tone for 16 us, then the image,
-    # and its end shows whether the code held
     set tones {}
-    foreach name {wanted image} {
-        meas::spice_cmd $session "alter vwanted dc = [expr {$name eq "wanted"}]\nalter vimage dc = [expr {$name eq "image"}]"
-        lappend tones $name $time
-        set time [expr {$time + $window / 2}]
-        meas::spice_cmd $session "stop when time = [format %.6g $time]\nresume"
+    set table ""
+    set time [expr {$release + 4e-6}]
+    if {$part eq "lock"} {
+        while {[llength $windows] < $most_windows} {
+            set time [expr {$time + $window}]
+            set state [read_state $session $time]
+            lappend windows $state
+            bench::note "lock: window [llength $windows]: code [lindex $state 0], lock [lindex $state 1]"
+            if {[lindex $state 1]} {
+                break
+            }
+        }
+    } else {
+        foreach name {wanted image} {
+            meas::spice_cmd $session "alter vwanted dc = [expr {$name eq "wanted"}]\nalter vimage dc = [expr {$name eq "image"}]"
+            lappend tones $name $time
+            set time [expr {$time + $window / 2}]
+            meas::spice_cmd $session "stop when time = [format %.6g $time]\nresume"
+        }
+        lappend windows [read_state $session [expr {$time + 1e-9}]]
+        bench::note "hold: end of the window: code [lindex $windows end 0], lock [lindex $windows end 1]"
+        set table [file join [bench::get dir] loop_hold.txt]
+        meas::spice_cmd $session [join [list \
+            "linearize v(out_ip) v(out_in)" \
+            "let out_i = v(out_ip) - v(out_in)" \
+            "set wr_singlescale" "set wr_vecnames" \
+            "wrdata $table out_i"] \n]
     }
-    lappend windows [read_state $session [expr {$time + 1e-9}]]
-
-    set table [file join $dir loop.txt]
-    meas::spice_cmd $session [join [list \
-        "linearize v(out_ip) v(out_in)" \
-        "let out_i = v(out_ip) - v(out_in)" \
-        "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $table out_i"] \n]
     return [dict create lock_at_release $lock_at_release windows $windows tones $tones table $table]
 }
 
-set deck [bench::head "loop: macro with tune_ctrl in d_cosim"]
-append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
-append deck [bench::supplies] [bench::macro] [stimulus $forced] [bench::limiter]
+proc loop_deck {forced} {
+    set deck [bench::head "loop: macro with tune_ctrl in d_cosim"]
+    append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
+    append deck [bench::supplies] [bench::macro] [stimulus $forced] [bench::limiter]
+    return $deck
+}
 
-# XSPICE runs this deck with a truncation tolerance of 1 (xtrtol). 3 takes
-# a quarter less time (24 us at ff_cold in 733 against 995 s, run outside
-# signoff on 20 Dec 2026), where 7 stopped on 'timestep too small' at a
-# comparator trip at three corners. A run that stops starts again at 1, and
-# then with a tighter reltol, each given as a command.
-set result [bench::with_settings loop loop {{set xtrtol=3} {} {option reltol=5e-5}} \
-    [list run_loop $deck $forced]]
-set lock_at_release [dict get $result lock_at_release]
-set windows [dict get $result windows]
-set tones [dict get $result tones]
-set table [dict get $result table]
+# ONE PART
+# XSPICE runs these decks with a truncation tolerance of 1. With 3 (xtrtol)
+# the lock run at ff_cold stopped on 'timestep too small' after 26 us and
+# 13 minutes (signoff sim, 20 Dec 2026), and with 7 three of five corners
+# stopped, so 1 stays. A run that stops starts again with a tighter reltol,
+# given as a command.
+if {[llength $argv] == 2} {
+    lassign $argv part forced
+    if {$part ni {lock hold} || ![string is integer -strict $forced]} {
+        error "loop: a part is run as 'loop.tcl lock|hold CODE', not \"$argv\""
+    }
+    bench::setup
+    set result [bench::with_settings "loop $part" $part {{} {option reltol=5e-5}} \
+        [list run_loop $part [loop_deck $forced] $forced]]
+    meas::write_text [file join [bench::get dir] loop_$part.dict] $result
+    exit 0
+}
+
+bench::setup
+set dir [bench::get dir]
+
+# FORCED CODES
+set codes [bench::locked_codes "loop: trim search" down]
+set lowest [tcl::mathfunc::min {*}$codes]
+set forced [expr {max(0, $lowest - 1)}]
+bench::note "forcing code $forced, one below the locked codes $codes, and code $lowest"
+
+# BOTH PARTS
+set runs {}
+foreach part {lock hold} code [list $forced $lowest] {
+    set folder [file join $dir $part]
+    file delete -force $folder
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    lappend runs $part [open |[list [info nameofexecutable] [info script] $part $code 2>@stderr] r]
+}
+set ::env(SIGNOFF_DIR) $dir
+set failed {}
+foreach {part channel} $runs {
+    read $channel
+    if {[catch {close $channel} message]} {
+        lappend failed "$part: $message"
+    }
+}
+if {[llength $failed] > 0} {
+    error "loop: [join $failed {; }]"
+}
+set results [dict create]
+foreach part {lock hold} {
+    set channel [open [file join $dir $part loop_$part.dict]]
+    dict set results $part [read $channel]
+    close $channel
+}
+set lock_at_release [expr {max([dict get $results lock lock_at_release], [dict get $results hold lock_at_release])}]
+set hold_end [lindex [dict get $results hold windows] end]
+set tones [dict get $results hold tones]
+set table [dict get $results hold table]
 
 # FIGURES
-# Each tone is read over the last 10 us of its 16 us, 20 whole periods.
+# Each tone is read over the last 10 us of its 16 us, 20 whole periods. The
+# held code is the largest move from the lowest locked code over the hold
+# part's window.
 set data [meas::read_table $table]
 set amplitude [dict create]
 foreach {name start} $tones {
@@ -183,10 +231,11 @@ foreach {name start} $tones {
     }
     dict set amplitude $name [meas::tone $times $values 2e6]
 }
-set trace [meas::lock_trace $windows]
+set trace [meas::lock_trace [dict get $results lock windows]]
+set held [meas::lock_trace [list [list $lowest 1] $hold_end]]
 bench::figure forced_code $forced %d
 bench::figure lock_at_release $lock_at_release %d
 bench::figure lock_windows [dict get $trace lock_windows] %d
-bench::figure hold_codes [dict get $trace hold_codes] %d
+bench::figure hold_codes [expr {max([dict get $trace hold_codes], [dict get $held hold_codes])}] %d
 bench::figure pass_gain_db [expr {20 * log10([dict get $amplitude wanted] / 0.025)}]
 bench::figure tone_rejection_db [expr {20 * log10([dict get $amplitude wanted] / [dict get $amplitude image])}]

@@ -6,8 +6,10 @@ source [file join [file dirname [info script]] lib macro.tcl]
 # real edges, draws vddd at the reset code 64, where 4 MHz counts 128 and the
 # code holds. Its current is averaged over 1 us of steady counting, 4
 # oscillator cycles and one reference cycle, since the mapped netlist
-# (about 3,000 transistors) simulates at about 3 minutes a microsecond on
-# one thread. The update at the window's end, once in 32 us, is left out
+# (about 4,900 transistors) simulates at about 4 minutes a microsecond on
+# one thread. The reference domain leaves reset at the second clk_ref edge
+# after rst_n rises (2 us), so the average starts after it and holds the
+# next edge. The update at the window's end, once in 32 us, is left out
 # of both, so the figure is an estimate.
 
 bench::setup
@@ -49,6 +51,10 @@ set text [bench::with_settings power analog {{set xtrtol=3} {}} [list run_analog
 set analog_ua [expr {-1e6 * [meas::printed_value $text analog_current]}]
 
 # MAPPED LOGIC
+# A run that stops on a time step starts again with trtol 1.
+if {![file isfile [file join $bench::root build logic tune_ctrl_mapped.sp]]} {
+    error "power: build/logic/tune_ctrl_mapped.sp is missing; run make first"
+}
 set deck "* power: mapped tune_ctrl on the logic supply
 .include [bench::get header]
 .include [file join $bench::root build logic tune_ctrl_mapped.sp]
@@ -68,19 +74,22 @@ ccode4 code4 0 10f
 ccode5 code5 0 10f
 ccode6 code6 0 10f
 clock lock 0 10f
-.control
+"
+
+proc run_logic {deck setting name} {
+    append deck $setting {.control
 save i(vlogic) v(code6) v(lock)
-tran 1n 2.05u 0 5n
-meas tran logic_current avg i(vlogic) from=1u to=2u
-meas tran logic_code6 find v(code6) at=2u
-meas tran logic_end find v(code6) at=2.04u
+tran 1n 3.1u 0 5n
+meas tran logic_current avg i(vlogic) from=2.05u to=3.05u
+meas tran logic_code6 find v(code6) at=3.05u
+meas tran logic_end find v(code6) at=3.09u
 .endc
 .end
-"
-if {![file isfile [file join $bench::root build logic tune_ctrl_mapped.sp]]} {
-    error "power: build/logic/tune_ctrl_mapped.sp is missing; run make first"
 }
-set text [meas::spice_batch $dir $deck logic]
+    return [meas::spice_batch [bench::get dir] $deck $name]
+}
+
+set text [bench::with_settings power logic {{} {.option trtol=1}} [list run_logic $deck]]
 
 # A measure just short of the end fails if the run stopped early
 meas::printed_value $text logic_end

@@ -171,9 +171,14 @@ and stands in ``signoff/pending``.
      - CI took 121 minutes and 739 CPU minutes on a clean clone; the loop
        bench alone took 316 CPU minutes.
      - Searches run on the oscillator with its bias and DAC alone, start at
-       each corner's lock and widen only as far as each bench needs, and
-       the extracted core's fingers are merged. The CI run still misses 30
-       minutes and 180 CPU minutes; the README gives its times.
+       each corner's lock, widen only as far as each bench needs and count
+       over 1.5 us; the extracted core's fingers are merged; small-signal
+       sessions skip the plain Newton start and go straight to the
+       transient operating point once it is needed; the start-up, power
+       and loop runs are shorter; the cross-coupling fault runs on the
+       drawn core's own row. Open: the loop bench's whole-macro transients
+       still take about half of the CPU time, and CI misses 30 minutes and
+       180 CPU minutes; the README gives its times.
      - CI time and each bench's CPU time in the README
    * - R3-5
      - moderate
@@ -234,10 +239,16 @@ and stands in ``signoff/pending``.
      - moderate
      - The loop bench's transient runs at 20 to 26 s a simulated
        microsecond, twice the rate of the same macro without the logic.
-     - Open. XSPICE sets trtol to 1 because of the d_cosim instance, which
-       doubles the time points; with 7 the loop stopped on time steps at
-       three corners, so 1 stays. The loop is not split in two runs: that
-       would repeat the 14 us port sequence, and the CI run's time follows
-       its total CPU time.
+     - Partly fixed. XSPICE sets trtol to 1 because of the d_cosim
+       instance. 3 takes a quarter less time, and the power bench starts
+       there, but the loop stopped on a time step at ff_cold with it, so the
+       loop keeps 1. The port sequence is 9 us instead of 14, and each
+       corner's loop runs as two whole-macro transients side by side: one
+       forced one code below lock and read until lock, one forced at the
+       lowest locked code and released for a window with both tones, which
+       shows the hold. The transient's cost is in the oscillator's edges,
+       about 35 time points each, and in the Newton iterations of every
+       device at each point; five times the comparator's node capacitance
+       saved only 8% of the iterations.
      - the note on XSPICE's truncation tolerance; loop bench CPU time in the
        README

@@ -36,4 +36,16 @@ The loop deck at ff_cold was run to 24 us outside signoff on 20 Dec 2026 with xt
 | 3 | 21,829 | 119,399 | 733 s |
 | 7 | stopped at 13.1 us | | |
 
-The loop bench now starts at 3, which takes a quarter less time than 1. A run that stops on a time step starts again at 1, and then at 1 with reltol 5e-5.
+The power bench now starts at 3, which takes a quarter less time than 1, and starts again at 1 after a stop. The loop bench tried the same, and its run at ff_cold stopped on 'timestep too small' after 26 us and 13 minutes (`signoff sim`, 20 Dec 2026), so the loop keeps 1.
+
+## Where the time goes
+
+Runs of the trim-search deck (oscillator, bias, DAC, vcm and cascode bias, about 200 MOS) at tt, code 59, to 8 us outside signoff on 20 Dec 2026, with `rusage all`:
+
+- Matrix load, the device evaluations, takes 87% of the transient's time. Each MOS evaluation costs about 14 us.
+- Between 6 and 7 us there are 533 accepted time points: about 35 in the 5 ns around each comparator trip, down to 10 to 100 ps apart, and about 23 on each ramp, 3 to 10 ns apart. Each accepted point takes about six Newton iterations, rejected ones included.
+- A maximum step of 20 or 40 ns instead of 10 ns, trap instead of gear, reltol 2e-4, vntol 1e-5, abstol 1e-10 or itl4 30 changed the iterations by 9% or less, or stopped the oscillator from starting (abstol 1e-10, and a maximum step of 40 ns).
+- Five times the comparator's node capacitances cut the iterations by 8% and moved the period by 3.5%.
+- The kit's MIM model puts 55 mOhm in series with each capacitor. A copy without it changed nothing in the time taken.
+
+The whole-macro decks add the filter, about 200 MOS more, and evaluate it at every one of these points, so a loop run costs 20 to 30 s a simulated microsecond at tt and more at ff_cold.
