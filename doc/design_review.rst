@@ -105,7 +105,7 @@ and stands in ``signoff/pending``.
      - Searches clamp at 0 and 127, band edges are found around the peak of
        a -6 to +6 MHz sweep, and a missing edge prints 100%.
      - ``tests/meas`` (clamps, missing edge); the planted cross-coupling
-       fault fails image_rejection
+       fault fails core_image_rejection in ``signoff/nelif_core.toml``
    * - R2-1
      - serious
      - An oscillator OTA offset Vos slows the oscillator by
@@ -206,10 +206,11 @@ and stands in ``signoff/pending``.
      - moderate
      - 19 of 30 trim searches stopped on 'timestep too small' at iref and
        started again.
-     - Partly fixed. A 10 pF MIM on the reference gate line carried three
-       stopping cases through, but searches still stop now and then, and
-       start again with trtol = 1. The cause was not found; the stops moved
-       to other nodes when iref was changed.
+     - Open. A 10 pF MIM on the reference gate line carried three stopping
+       cases through, but in the CI run of 20 Dec 2026 at commit 679436b
+       13 of 25 tuned searches and 3 of 5 hd3 searches still stopped at iref
+       and started again with trtol = 1. The cause was not found; the stops
+       moved to other nodes when iref was changed.
      - search logs of the CI run; the note on the reference gate line
    * - R3-9
      - serious

@@ -42,50 +42,52 @@ nodes' loads added.
 ## Results
 
 The figures come from the CI run of 20 Dec 2026 (`.ci/run` on a clean clone
-with an empty HOME, `signoff run` under `make check`), which was stopped
-before its end, and from single-bench runs where the notes under the table
-say so. Rows marked "extracted" simulate the drawn core's extracted netlist
-inside the whole macro on transistors; the rest of the macro is schematic.
-The drawn core's own row comes from `signoff run signoff/nelif_core.toml`.
-There is no real-number model yet.
+of commit 679436b with an empty HOME, `signoff run` under `make check`),
+which passed. Rows marked "extracted" simulate the drawn core's extracted
+netlist inside the whole macro on transistors, with the rest of the macro
+schematic. Rows marked "schematic with loads" simulate the hand-written
+biquad with the drawn nodes' capacitance added. The drawn core's own row
+comes from `signoff run signoff/nelif_core.toml` in the same run. There is
+no real-number model yet.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| centre_tuned | at most 4% | 0.71% | 13.72% at ss_cold (4), 5.45% at ss_hot, 4.84% at ff_hot | extracted | not met |
-| centre_tuned_mismatch (project) | at most 4% | 1.46 to 12.0% over 20 samples | 12.0% | extracted | not met |
-| image_rejection | at least 22 dB | 34.94 dB | 33.98 dB at ss_cold (4) | extracted | met |
+| centre_tuned | at most 4% | 0.71% | 13.18% at ss_cold, 5.00% at ss_hot, 4.84% at ff_hot | extracted | not met |
+| centre_tuned_mismatch (project) | at most 4% | 1.46 to 12.0% over 20 samples, 16 outside | 12.0% | extracted | not met |
+| image_rejection | at least 22 dB | 34.94 dB | 34.02 dB at ss_cold | extracted | met |
 | image_rejection_mismatch | at least 22 dB | 32.44 dB, worst of 20 samples | | extracted | met |
 | noise | at most 100 nV/rtHz | 76.41 | 92.85 at ff_hot | extracted | met |
-| bandwidth (project) | 0.954 to 1.166 MHz | 1.089 MHz | 1.26 MHz at ss_cold (4), 1.184 MHz at ss_hot | extracted | not met |
-| hd3 | at most -30 dBc | -40.25 dBc | -35.03 dBc at ff_cold | extracted | met |
-| power | at most 400 uW | 273.7 uW (2) | tt only | schematic core | met |
-| function (tone rejection) | at least 22 dB | 35.14 dB (3) | | schematic core (3) | met at tt |
-| function_pass | at least 3 dB | 7.24 dB (3) | | schematic core (3) | met at tt |
-| lock_windows | at most 3 | 2 (3) | | schematic core (3) | met at tt |
-| lock_hold | at most 1 code | 0 (3) | | schematic core (3) | met at tt |
-| dac_step | at most 1% | 0.72% | 0.950% at ff_cold | extracted | met (1) |
-| dac_range | at least 2% | 34.9% | 6.78% at ss_hot | extracted | met (1) |
-| cmfb_stability | at least 45 deg | 60.1 deg | 52.0 deg at ff_cold | schematic core (5) | met (1) |
-| node1_common_mode (project) | at most 40 mV | 11.5 mV | 24.9 mV at ss_hot | schematic core (5) | met (1) |
-| startup | at most 10 us | 4.14 us | 4.81 us at ss_cold | extracted | met (1) |
+| bandwidth (project) | 0.954 to 1.166 MHz | 1.089 MHz | 1.252 MHz at ss_cold, 1.179 MHz at ss_hot | extracted | not met |
+| hd3 | at most -30 dBc | -40.34 dBc | -35.25 dBc at ff_cold | schematic with loads | met |
+| power | at most 400 uW | 302.7 uW | tt only | schematic with loads | met |
+| function (tone rejection) | at least 22 dB | 35.21 dB | 34.65 dB at ss_cold and ss_hot | schematic with loads | met |
+| function_pass | at least 3 dB | 7.32 dB | 6.65 dB at ff_hot | schematic with loads | met |
+| lock_windows | at most 3 | 1 | 1 at every corner | schematic with loads | met |
+| lock_hold | at most 1 code | 1 | 1 at tt, ss_cold and ss_hot | schematic with loads | met |
+| dac_step | at most 1% | 0.72% | 0.950% at ff_cold | extracted | met |
+| dac_range | at least 2% | 34.9% | 6.78% at ss_hot | extracted | met |
+| cmfb_stability | at least 45 deg | 60.1 deg | 52.0 deg at ff_cold | schematic core (1) | met |
+| node1_common_mode (project) | at most 40 mV | 11.5 mV | 24.9 mV at ss_hot | schematic core (1) | met |
+| startup | at most 10 us | 4.14 us | 4.81 us at ss_cold | extracted | met |
 | core_image_rejection (drawn core alone) | at least 22 dB | 35.05 dB | 29.60 dB at ff_cold | extracted | met |
 | model, logic bench and flow rows | | | | | not built |
 
-Notes on the table:
+1. The detector loops are split in the biquad's schematic, since a split cannot be placed in the flat extracted netlist; the rest of the macro around them is extracted.
 
-1. The CI run was stopped after 70 minutes (see below), before these benches had finished at ss_cold (dac, cmfb) and ff_cold (startup); the worst corner is that of the corners that finished.
-2. `signoff sim` at tt on 20 Dec 2026, on the schematic core before the DAC's last reference change and before the CI run; the CI run's power run did not finish.
-3. `signoff sim` of the loop bench at tt on 20 Dec 2026, as one run on the hand-written core without the drawn nodes' loads and before the DAC's last reference change. The CI run's loop runs did not finish, and the bench's present form (the drawn nodes' loads on the hand-written core, XSPICE's truncation tolerance of 1) was not run to its end at any corner.
-4. The CI run's tuned run at ss_cold did not finish in time; the ss_cold figures are from `signoff sim` of the tuned bench at ss_cold on 20 Dec 2026 (locked codes 85 to 88, 22 minutes of CPU).
-5. The detector loops are split in the biquad's schematic, since a split cannot be placed in the flat extracted netlist; the rest of the macro around them is extracted.
+The loop rows come from two whole-macro transients at each corner, run side
+by side: one forced one code below the lowest locked code and read until
+lock, and one forced at the lowest locked code and released for one window
+with the wanted tone and then the image, whose end gives the hold. In that
+window the logic still searches, so a count of 127 or 129 steps the code
+once; lock_hold is 1 at tt, ss_cold and ss_hot for that reason.
 
 The drawn core passes DRC with zero errors and LVS with a match, its row
 holds at every corner and its planted layout fault fails LVS
-(`signoff run signoff/nelif_core.toml`, SIGNOFF PASS, 20 Dec 2026). It
-measures 611 by 509 um (310,780 um2). The planted cross-coupling fault,
-drawn and extracted with the patched schematic, gave image rejections of
--34.1 to -35.2 dB at the five corners (`signoff run --only faults`,
-20 Dec 2026, stopped before its rerun of the unpatched row).
+(`signoff run signoff/nelif_core.toml`, SIGNOFF PASS, in the CI run above). It
+measures 611 by 509 um (310,780 um2). The planted cross-coupling fault is
+judged on that configuration's row: drawn and extracted with the patched
+schematic, it still matches in LVS and gives -35.6 to -29.6 dB, so
+core_image_rejection fails at every corner.
 
 The power figure adds the logic's current from the mapped netlist over 1 us
 of counting, an estimate, to the analog current over one window.
@@ -125,8 +127,9 @@ module):
 core into `build/layout/nelif_biquad.gds`, extracts it and writes the merged
 netlist that the macro benches simulate. `make layout-png` redraws
 `doc/layout.png`. `make demo` runs the loop bench at the typical corner: the
-macro forced one code below lock through the test port, released, locked,
-then fed the wanted and the image tone. The test command, which CI runs
+macro forced one code below lock through the test port and released until
+it locks, and beside it the macro forced at the locked code and fed the
+wanted and the image tone for one window. The test command, which CI runs
 through `.ci/run`, is
 
     make check
@@ -135,34 +138,38 @@ It runs the tests of the measurement procedures, the benches' own
 procedures and the logic, then `signoff run` on every configuration in
 `signoff/`.
 
-The last full CI run (`.ci/run` on a clean clone with an empty HOME, 20 Dec
-2026, on this machine's 8 cores) was stopped after 70 minutes. By then it
-had built everything, passed the tests and finished the tuned runs but
-ss_cold, every hd3 run, and most of the dac, cmfb and start-up runs. Each of
-its five loop runs had stopped once on 'timestep too small' with a
-truncation tolerance of 7 and started again, which would have run past its
-time-out. Since then the d_cosim benches keep XSPICE's tolerance of 1 from
-the start, the loop, hd3 and power benches simulate the hand-written biquad
-with the drawn nodes' loads, the
-small-signal sessions take a 20 us transient operating point, and the
-time-outs follow the drawn core's runs. No CI time is recorded for this
-state. From the runs above it is estimated at 70 to 90 minutes on 8 cores
-and about 600 CPU minutes, well over the 30 minutes and 180 CPU minutes
-aimed at.
+The last CI run (`.ci/run` on a clean clone of commit 679436b with an
+empty HOME, 20 Dec 2026, on this machine's 8 cores) passed in 62 minutes
+(3,694 s), with 449 minutes of user CPU time. Both configurations ended as
+they should: `nelif` SIGNOFF OPEN with every failed row in
+`signoff/pending`, `nelif_core` SIGNOFF PASS. That is over the 30 minutes
+and 180 CPU minutes aimed at, and on a machine with 2 cores it would take
+about 225 minutes. The loop bench takes 40% of the time: its whole-macro
+transients cost 20 to 30 s a simulated microsecond at tt, most of it in
+the oscillator's comparator trips, and no numerical setting tried cut that
+by more than a quarter (see the note on XSPICE's truncation tolerance).
+signoff starts the runs in the order of the locked rows, so the five loop
+runs began 15 minutes into `signoff run`, after the tuned and hd3 runs.
 
-CPU time of one run at tt, from the stopped CI run unless marked (single
-thread, on a machine busy with seven other runs):
+Minutes of each run in that CI run, wall time of one bench at one corner on
+a machine busy with 8 to 13 ngspice processes (one thread each; the loop
+bench runs two at once):
 
-| Bench | Runs in CI | Minutes at tt |
-|---|---|---|
-| tuned | 5 corners, 20 samples, 5 for the planted fault | 4 (samples 5 on average, ss_cold about 30) |
-| loop | 5 | 42 on the schematic core without loads (`signoff sim`) |
-| hd3 | 5 | 3 |
-| dac | 5 | 3 (ss_cold over 19) |
-| cmfb | 5 | 2 (ss_cold over 9) |
-| startup | 5 | 9 |
-| power | 1 | 23 (`signoff sim`) |
-| core (signoff/nelif_core.toml, whole run) | 5 | 2.6 for DRC, LVS, extraction, the bench and the planted fault |
+| Bench | Runs | tt | Other corners |
+|---|---|---|---|
+| tuned | 5 corners, 20 samples | 3.1 | 2.4 to 7.0 (ss_cold); samples 4.2 on average |
+| loop | 5 | 37.6 | 33.9 to 39.4 (ff_cold) |
+| hd3 | 5 | 3.7 | 4.0 to 9.5 (ss_hot) |
+| dac | 5 | 5.3 | 3.8 to 12.5 (ss_cold) |
+| cmfb | 5 | 3.8 | 2.8 to 9.8 (ss_cold) |
+| startup | 5 | 8.0 | 5.3 to 7.5 |
+| power | 1 | 29.1 | |
+| core (signoff/nelif_core.toml, whole run) | 5 corners, 2 planted faults | about 4 minutes in all for DRC, LVS, extraction, the bench and both faults | |
+
+On a quieter machine (`signoff sim`, 3 to 8 runs at once, 20 Dec 2026) a
+tuned run took 3.4 CPU minutes at tt and 6.7 at ss_cold, hd3 3.6 at tt,
+start-up 4.4 to 8.8 at the five corners, dac 8.2 and cmfb 6.5 at ss_cold, and
+the loop bench 51 CPU minutes at tt for its two parts.
 
 ## Layout of the project
 
@@ -179,8 +186,10 @@ thread, on a machine busy with seven other runs):
 | doc/ | design review, layout picture, notes on each design failure |
 
 Simulations run with `cshunt=1e-15` (1 fF on every node) and gear
-integration. Transients of the whole macro still stop now and then on
-'timestep too small' at a comparator trip; the searches and the hd3 tone
-run then start again with trtol = 1, and the start-up deck runs with it
-from the start. The cause is not found (see the note on time-step stops at the
-reference gate line).
+integration. Transients of the whole macro and the trim searches still stop
+now and then on 'timestep too small' at iref; in the CI run
+above 13 of 25 tuned searches and 3 of 5 hd3 searches did. A search or a
+tone run then starts again with trtol = 1, the loop parts with a tighter
+reltol, the power bench's runs with XSPICE's and ngspice's trtol at 1, and
+the start-up deck runs with trtol = 1 from the start. The cause is not
+found (see the note on time-step stops at the reference gate line).

@@ -20,3 +20,7 @@ The reference node iref holds the gates of every sink of nelif_bias, about 2,900
 ## Fix
 
 A 10 pF MIM (80 um by 80 um) from iref to ground in nelif_bias. Its linear charge sets the node's Jacobian where the device charge alone did not converge, and it filters the reference as a decoupling capacitor would. The mirror keeps its long self-cascode fingers and their output resistance. The same six samples ran 12 us each with no stop, as they also did without the MIM, so they show no more than that the MIM does no harm. The tt search and the start-up bench at ss_cold (without its earlier tighter reltol) ran through in signoff. The searches keep their restart with another setting, which the CI run shows unused or not.
+
+## Later result
+
+The MIM did not end the stops. In the CI run of 20 Dec 2026 (`.ci/run` on a clean clone at commit 679436b), 13 of the 25 tuned searches and 3 of the 5 hd3 searches stopped on 'timestep too small, trouble with node iref' and started again with trtol 1, about the rate of the first cut's CI run without the MIM. In a start-up deck at ff_hot that stopped at 5.7 us, the run went through with the MIM taken out and with an ideal 10 pF capacitor in its place, but not with the MIM, whose kit model puts 55 mOhm in series with the capacitor. Single runs like these move the stops rather than prove a cause, so the MIM stays until a change is shown to lower the rate over many runs.
