@@ -206,11 +206,11 @@ and stands in ``signoff/pending``.
      - moderate
      - 19 of 30 trim searches stopped on 'timestep too small' at iref and
        started again.
-     - Open. A 10 pF MIM on the reference gate line carried three stopping
-       cases through, but in the CI run of 20 Dec 2026 at commit 679436b
-       13 of 25 tuned searches and 3 of 5 hd3 searches still stopped at iref
-       and started again with trtol = 1. The cause was not found; the stops
-       moved to other nodes when iref was changed.
+     - Partly fixed. A 10 pF MIM put on the reference gate line for it made
+       the stops more frequent: 24 of 46 searches stopped with it (the CI
+       run of 20 Dec 2026 at commit 679436b and a ``signoff sim`` of 21
+       searches), 8 of 42 without it, so it was taken out. The stops that
+       remain start again with trtol = 1; their cause was not found.
      - search logs of the CI run; the note on the reference gate line
    * - R3-9
      - serious

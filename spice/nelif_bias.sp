@@ -6,13 +6,10 @@
 * The PMOS units of the ladder source work the same way at 0.5 uA, with the long finger at vdd.
 
 * REFERENCE
-* The gate line carries 2,900 um2 of MOS gate and nothing else. With that
-* alone, transients stopped on 'timestep too small, trouble with node iref'
-* after small steps at comparator edges and paused searches. 10 pF of MIM
-* on the node keeps Newton converging there, and it filters the reference.
+* No MIM on the gate line: 10 pF of MIM here made the trim searches'
+* time-step stops at iref about three times as frequent.
 xreference_lower reference_mid iref vss vss sg13_lv_nmos w=40u l=4u ng=40      ; 40 units take the 10 uA
 xreference_upper iref iref reference_mid vss sg13_lv_nmos w=480u l=3u ng=40    ; l=3u: l=1u left 4% at 0.25 V
-xdecouple iref vss cap_cmim w=80u l=80u                                        ; 10 pF
 
 * DAC REFERENCE
 xdac_lower dac_mid iref vss vss sg13_lv_nmos w=4u l=4u ng=4                    ; 4 units, 1 uA

@@ -53,9 +53,9 @@ no real-number model yet.
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | centre_tuned | at most 4% | 0.71% | 13.18% at ss_cold, 5.00% at ss_hot, 4.84% at ff_hot | extracted | not met |
-| centre_tuned_mismatch (project) | at most 4% | 1.46 to 12.0% over 20 samples, 16 outside | 12.0% | extracted | not met |
+| centre_tuned_mismatch (project) | at most 4% | 0.69 to 12.35% over 20 samples, 10 outside (2) | 12.35% | extracted | not met |
 | image_rejection | at least 22 dB | 34.94 dB | 34.02 dB at ss_cold | extracted | met |
-| image_rejection_mismatch | at least 22 dB | 32.44 dB, worst of 20 samples | | extracted | met |
+| image_rejection_mismatch | at least 22 dB | 30.39 dB, worst of 20 samples (2) | | extracted | met |
 | noise | at most 100 nV/rtHz | 76.41 | 92.85 at ff_hot | extracted | met |
 | bandwidth (project) | 0.954 to 1.166 MHz | 1.089 MHz | 1.252 MHz at ss_cold, 1.179 MHz at ss_hot | extracted | not met |
 | hd3 | at most -30 dBc | -40.34 dBc | -35.25 dBc at ff_cold | schematic with loads | met |
@@ -68,11 +68,12 @@ no real-number model yet.
 | dac_range | at least 2% | 34.9% | 6.78% at ss_hot | extracted | met |
 | cmfb_stability | at least 45 deg | 60.1 deg | 52.0 deg at ff_cold | schematic core (1) | met |
 | node1_common_mode (project) | at most 40 mV | 11.5 mV | 24.9 mV at ss_hot | schematic core (1) | met |
-| startup | at most 10 us | 4.14 us | 4.81 us at ss_cold | extracted | met |
+| startup | at most 10 us | 3.89 us (2) | 4.44 us at ss_cold (2) | extracted | met |
 | core_image_rejection (drawn core alone) | at least 22 dB | 35.05 dB | 29.60 dB at ff_cold | extracted | met |
 | model, logic bench and flow rows | | | | | not built |
 
 1. The detector loops are split in the biquad's schematic, since a split cannot be placed in the flat extracted netlist; the rest of the macro around them is extracted.
+2. After that CI run the 10 pF MIM on the bias block's reference gate line was taken out, because it made the time-step stops of the trim searches more frequent (see the note on time-step stops at the reference gate line). It has no effect at DC, and the tuned bench's nominal figures at tt did not move, but it carried a mismatch draw, so the sample figures changed. These figures are from `signoff sim` of the tuned bench at tt with 20 samples and of the start-up bench at each corner, 20 Dec 2026, without the MIM; the CI run had 1.46 to 12.0% (16 outside), 32.44 dB, and 4.14 us at tt and 4.81 us at ss_cold.
 
 The loop rows come from two whole-macro transients at each corner, run side
 by side: one forced one code below the lowest locked code and read until
@@ -188,7 +189,8 @@ the loop bench 51 CPU minutes at tt for its two parts.
 Simulations run with `cshunt=1e-15` (1 fF on every node) and gear
 integration. Transients of the whole macro and the trim searches still stop
 now and then on 'timestep too small' at iref; in the CI run
-above 13 of 25 tuned searches and 3 of 5 hd3 searches did. A search or a
+above 13 of 25 tuned searches and 3 of 5 hd3 searches did, and without the
+reference MIM 8 of 42 tuned searches did in two `signoff sim` runs. A search or a
 tone run then starts again with trtol = 1, the loop parts with a tighter
 reltol, the power bench's runs with XSPICE's and ngspice's trtol at 1, and
 the start-up deck runs with trtol = 1 from the start. The cause is not
