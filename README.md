@@ -62,7 +62,7 @@ no real-number model yet.
 | power | at most 400 uW | 302.7 uW | tt only | schematic with loads | met |
 | function (tone rejection) | at least 22 dB | 35.21 dB | 34.65 dB at ss_cold and ss_hot | schematic with loads | met |
 | function_pass | at least 3 dB | 7.32 dB | 6.65 dB at ff_hot | schematic with loads | met |
-| lock_windows | at most 3 | 1 | 1 at every corner | schematic with loads | met |
+| lock_windows | at most 3 | 1 (2 after the change of note 2) | 1 at every corner | schematic with loads | met |
 | lock_hold | at most 1 code | 1 | 1 at tt, ss_cold and ss_hot | schematic with loads | met |
 | dac_step | at most 1% | 0.72% | 0.950% at ff_cold | extracted | met |
 | dac_range | at least 2% | 34.9% | 6.78% at ss_hot | extracted | met |
@@ -73,7 +73,7 @@ no real-number model yet.
 | model, logic bench and flow rows | | | | | not built |
 
 1. The detector loops are split in the biquad's schematic, since a split cannot be placed in the flat extracted netlist; the rest of the macro around them is extracted.
-2. After that CI run the 10 pF MIM on the bias block's reference gate line was taken out, because it made the time-step stops of the trim searches more frequent (see the note on time-step stops at the reference gate line). It has no effect at DC, and the tuned bench's nominal figures at tt did not move, but it carried a mismatch draw, so the sample figures changed. These figures are from `signoff sim` of the tuned bench at tt with 20 samples and of the start-up bench at each corner, 20 Dec 2026, without the MIM; the CI run had 1.46 to 12.0% (16 outside), 32.44 dB, and 4.14 us at tt and 4.81 us at ss_cold.
+2. After that CI run the 10 pF MIM on the bias block's reference gate line was taken out, because it made the time-step stops of the trim searches more frequent (see the note on time-step stops at the reference gate line). It has no effect at DC, and the tuned bench's nominal figures at tt did not move, but it carried a mismatch draw, so the sample figures changed. These figures are from `signoff sim` of the tuned bench at tt with 20 samples and of the start-up bench at each corner, 20 Dec 2026, without the MIM; the CI run had 1.46 to 12.0% (16 outside), 32.44 dB, and 4.14 us at tt and 4.81 us at ss_cold. The dac, cmfb, hd3, power and loop benches at tt gave the CI run's figures again without the MIM, except that the loop locked in 2 windows instead of 1: code 59 counts 127.01 periods a window, on the edge of the band, so whether its first window counts 126 or 127 depends on the phase of the edges.
 
 The loop rows come from two whole-macro transients at each corner, run side
 by side: one forced one code below the lowest locked code and read until
