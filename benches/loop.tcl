@@ -216,8 +216,8 @@ set table [dict get $results hold table]
 
 # FIGURES
 # Each tone is read over the last 10 us of its 16 us, 20 whole periods. The
-# held code is the largest move from the lowest locked code over the hold
-# part's window.
+# lock part stops at lock, so the held code is the move from the lowest
+# locked code over the hold part's window.
 set data [meas::read_table $table]
 set amplitude [dict create]
 foreach {name start} $tones {
@@ -236,6 +236,6 @@ set held [meas::lock_trace [list [list $lowest 1] $hold_end]]
 bench::figure forced_code $forced %d
 bench::figure lock_at_release $lock_at_release %d
 bench::figure lock_windows [dict get $trace lock_windows] %d
-bench::figure hold_codes [expr {max([dict get $trace hold_codes], [dict get $held hold_codes])}] %d
+bench::figure hold_codes [dict get $held hold_codes] %d
 bench::figure pass_gain_db [expr {20 * log10([dict get $amplitude wanted] / 0.025)}]
 bench::figure tone_rejection_db [expr {20 * log10([dict get $amplitude wanted] / [dict get $amplitude image])}]

@@ -20,8 +20,8 @@ set vddd [bench::get vddd]
 # ANALOG MACRO
 # Reset ends at 2 us. The average runs from 6 to 12 us, once the bias, vcm
 # and the oscillator have settled (within 5 us at every corner in the
-# start-up bench). XSPICE's truncation tolerance is 3 first, as in the loop
-# bench, and 1 after a time-step stop.
+# start-up bench). XSPICE's truncation tolerance is 3 first and 1 after a
+# time-step stop; the loop bench keeps 1, since it stopped with 3 at ff_cold.
 set deck [bench::head "power: analog macro with tune_ctrl in d_cosim"]
 append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
 append deck [bench::supplies] [bench::macro] [bench::limiter] "
@@ -37,17 +37,22 @@ rsqp vcm in_qp 2k noisy=0
 rsqn vcm in_qn 2k noisy=0
 "
 
-proc run_analog {deck setting name} {
-    append deck ".control\n$setting" {save i(vsupply) v(osc)
+# One batch run of a deck with its control block, a numerical setting put
+# where the block asks for it (SETTING)
+proc run_batch {deck control setting name} {
+    append deck [string map [list SETTING $setting] $control]
+    return [meas::spice_batch [bench::get dir] $deck $name]
+}
+
+set control {.control
+SETTING
+save i(vsupply) v(osc)
 tran 2n 12u 0 10n uic
 meas tran analog_current avg i(vsupply) from=6u to=12u
 .endc
 .end
 }
-    return [meas::spice_batch [bench::get dir] $deck $name]
-}
-
-set text [bench::with_settings power analog {{set xtrtol=3} {}} [list run_analog $deck]]
+set text [bench::with_settings power analog {{set xtrtol=3} {}} [list run_batch $deck $control]]
 set analog_ua [expr {-1e6 * [meas::printed_value $text analog_current]}]
 
 # MAPPED LOGIC
@@ -76,8 +81,8 @@ ccode6 code6 0 10f
 clock lock 0 10f
 "
 
-proc run_logic {deck setting name} {
-    append deck $setting {.control
+set control {SETTING
+.control
 save i(vlogic) v(code6) v(lock)
 tran 1n 3.1u 0 5n
 meas tran logic_current avg i(vlogic) from=2.05u to=3.05u
@@ -86,10 +91,7 @@ meas tran logic_end find v(code6) at=3.09u
 .endc
 .end
 }
-    return [meas::spice_batch [bench::get dir] $deck $name]
-}
-
-set text [bench::with_settings power logic {{} {.option trtol=1}} [list run_logic $deck]]
+set text [bench::with_settings power logic {{} {.option trtol=1}} [list run_batch $deck $control]]
 
 # A measure just short of the end fails if the run stopped early
 meas::printed_value $text logic_end

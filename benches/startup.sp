@@ -45,7 +45,8 @@ clim_out_qp out_qp 0 50f
 clim_out_qn out_qn 0 50f
 
 * With the default truncation tolerance the run stopped on 'timestep too
-* small' at iref at ff_hot (5.7 us); trtol = 1 takes shorter steps there.
+* small' at iref at ff_hot (5.7 us, with a MIM on iref since taken out);
+* trtol = 1 takes shorter steps there.
 .option trtol=1
 
 .control

@@ -192,8 +192,12 @@ proc ::bench::supplies {{form ramped}} {
 # corner.
 proc ::bench::held_session {dir deck name} {
     set session [meas::spice_open $dir $deck $name]
-    meas::spice_cmd $session "optran 0 1 1 50n 12u 0"
+    meas::spice_cmd $session "optran 0 1 1 [fallback_transient]"
     return $session
+}
+
+proc ::bench::fallback_transient {} {
+    return "50n 12u 0"
 }
 
 # An analysis in a small-signal session. Once an operating point has
@@ -203,7 +207,7 @@ proc ::bench::held_session {dir deck name} {
 proc ::bench::analysis {session commands} {
     set text [meas::spice_cmd $session $commands]
     if {[string match "*Transient op started*" $text]} {
-        meas::spice_cmd $session "optran 0 0 0 50n 12u 0"
+        meas::spice_cmd $session "optran 0 0 0 [fallback_transient]"
     }
     return $text
 }
