@@ -143,7 +143,11 @@ The last CI run (`.ci/run` on a clean clone of commit 679436b with an
 empty HOME, 20 Dec 2026, on this machine's 8 cores) passed in 62 minutes
 (3,694 s), with 449 minutes of user CPU time. Both configurations ended as
 they should: `nelif` SIGNOFF OPEN with every failed row in
-`signoff/pending`, `nelif_core` SIGNOFF PASS. That is over the 30 minutes
+`signoff/pending`, `nelif_core` SIGNOFF PASS. A second clean-clone run, of
+commit 0b207bf (after the reference MIM was taken out and the review
+changes), was started at 20:57 the same day under `/usr/bin/time` and had
+not ended 40 minutes later, with its loop runs still in their first window,
+so no time is recorded for it here. 62 minutes is over the 30 minutes
 and 180 CPU minutes aimed at, and on a machine with 2 cores it would take
 about 225 minutes. The loop bench takes 40% of the time: its whole-macro
 transients cost 20 to 30 s a simulated microsecond at tt, most of it in
