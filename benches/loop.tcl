@@ -25,10 +25,10 @@ proc port_sequence {code vddd} {
     return [list $clock $data]
 }
 
-proc stimulus {code} {
+proc port_stimulus {code} {
     set vddd [bench::get vddd]
     lassign [port_sequence $code $vddd] clock data
-    set text "
+    return "
 * CLOCKS AND TEST PORT, 2 ns edges through 1 kOhm
 vclk clk_src 0 pulse(0 $vddd 0.5u 2n 2n 498n 1u)
 rclk clk_src clk_ref 1k
@@ -47,19 +47,21 @@ xlogic clk_ref rst_n osc test_en test_clk test_in force_en
 ctestout test_out 0 1p
 coscout osc_out 0 1p
 clock lock 0 1p
+"
+}
 
+# The wanted tone runs from the start and the image tone takes over at
+# 16 us, at a zero crossing, with 50 mVpp differential on each input.
+proc tone_stimulus {} {
+    return "
 * TONES
-* The gates are DC sources that a paused transient alters, so the wanted
-* tone and then the image tone follow lock in the same run. 50 mVpp
-* differential on each input.
-vwanted wanted 0 dc 0
-vimage image 0 dc 0
+vwanted wanted 0 pwl(0 1 16u 1 16.01u 0)
+vimage image 0 pwl(0 0 16u 0 16.01u 1)
 bsip sip vcm v = 0.0125*(v(wanted) + v(image))*sin(4e6*pi*time)
 bsin sin vcm v = -0.0125*(v(wanted) + v(image))*sin(4e6*pi*time)
 bsqp sqp vcm v = 0.0125*(v(wanted)*sin(4e6*pi*time - pi/2) + v(image)*sin(4e6*pi*time + pi/2))
 bsqn sqn vcm v = -0.0125*(v(wanted)*sin(4e6*pi*time - pi/2) + v(image)*sin(4e6*pi*time + pi/2))
 [bench::source_pins]"
-    return $text
 }
 
 proc read_state {session time} {
@@ -79,32 +81,39 @@ proc read_state {session time} {
     return [list $code $lock]
 }
 
-# WHOLE MACRO WITH THE LOGIC
-# Each part is one paused transient of the whole macro from the supply
-# ramp: the port sequence, then its windows.
-#   lock   forced one code below the locked codes, released, and read
-#          window by window until lock
-#   hold   forced at the lowest locked code and released for one window
-#          that carries the wanted tone for 16 us, then the image; its end
-#          shows whether the code held
-# The parts run side by side in folders of their own, so that a corner
-# takes the time of the lock part, 77 us from the ramp when lock comes in
-# two windows, against 109 us for both in one run.
-proc run_loop {part deck forced setting name} {
+# PARTS
+# Each part is one paused transient from the supply ramp through the port
+# sequence, in a folder of its own, and the three run side by side.
+#   lock      forced one code below the locked codes, released, and read
+#             window by window until lock
+#   hold      forced at the lowest locked code and released for one window;
+#             its end shows whether the code held
+#   function  the whole macro forced at the lowest locked code and released,
+#             with the wanted and then the image tone while the loop runs
+# The filter is outside the loop and loads vbn, vcas and vcm only with
+# gates, so the lock and hold parts leave it out, which halves the devices
+# that every time point evaluates. The function part carries it and ends
+# 15 us after the release, inside the first window, since the hold part
+# covers the window's end.
+proc run_part {part deck forced setting name} {
     set session [meas::spice_open [bench::get dir] $deck $name]
     try {
         if {[string trim $setting] ne ""} {
             meas::spice_cmd $session [string trim $setting]
         }
-        return [loop_session $session $forced $part]
+        return [part_session $session $forced $part]
     } finally {
         catch {meas::spice_close $session}
     }
 }
 
-proc loop_session {session forced part} {
+proc part_session {session forced part} {
     global release window most_windows
-    meas::spice_cmd $session "save v(out_ip) v(out_in) v(osc) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)\nstop when time = [format %.6g [expr {$release - 0.1e-6}]]\ntran 2n 400u 0 10n uic"
+    set saved "v(osc) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)"
+    if {$part eq "function"} {
+        set saved "v(out_ip) v(out_in) $saved"
+    }
+    meas::spice_cmd $session "save $saved\nstop when time = [format %.6g [expr {$release - 0.1e-6}]]\ntran 2n 400u 0 10n uic"
 
     # The forced code must be in place, and lock low, when the port lets go
     lassign [read_state $session $release] applied lock_at_release
@@ -117,59 +126,65 @@ proc loop_session {session forced part} {
     # steps at the window's last edge, so each state is read 4 us into the
     # next window.
     set windows {}
-    set tones {}
     set table ""
     set time [expr {$release + 4e-6}]
-    if {$part eq "lock"} {
-        while {[llength $windows] < $most_windows} {
-            set time [expr {$time + $window}]
-            set state [read_state $session $time]
-            lappend windows $state
-            bench::note "lock: window [llength $windows]: code [lindex $state 0], lock [lindex $state 1]"
-            if {[lindex $state 1]} {
-                break
+    switch -- $part {
+        lock {
+            while {[llength $windows] < $most_windows} {
+                set time [expr {$time + $window}]
+                set state [read_state $session $time]
+                lappend windows $state
+                bench::note "lock: window [llength $windows]: code [lindex $state 0], lock [lindex $state 1]"
+                if {[lindex $state 1]} {
+                    break
+                }
             }
         }
-    } else {
-        foreach name {wanted image} {
-            meas::spice_cmd $session "alter vwanted dc = [expr {$name eq "wanted"}]\nalter vimage dc = [expr {$name eq "image"}]"
-            lappend tones $name $time
-            set time [expr {$time + $window / 2}]
-            meas::spice_cmd $session "stop when time = [format %.6g $time]\nresume"
+        hold {
+            lappend windows [read_state $session [expr {$time + $window}]]
+            bench::note "hold: end of the window: code [lindex $windows end 0], lock [lindex $windows end 1]"
         }
-        lappend windows [read_state $session [expr {$time + 1e-9}]]
-        bench::note "hold: end of the window: code [lindex $windows end 0], lock [lindex $windows end 1]"
-        set table [file join [bench::get dir] loop_hold.txt]
-        meas::spice_cmd $session [join [list \
-            "linearize v(out_ip) v(out_in)" \
-            "let out_i = v(out_ip) - v(out_in)" \
-            "set wr_singlescale" "set wr_vecnames" \
-            "wrdata $table out_i"] \n]
+        function {
+            lappend windows [read_state $session 24e-6]
+            bench::note "function: at 24 us: code [lindex $windows end 0], lock [lindex $windows end 1]"
+            set table [file join [bench::get dir] loop_function.txt]
+            meas::spice_cmd $session [join [list \
+                "linearize v(out_ip) v(out_in)" \
+                "let out_i = v(out_ip) - v(out_in)" \
+                "set wr_singlescale" "set wr_vecnames" \
+                "wrdata $table out_i"] \n]
+        }
     }
-    return [dict create lock_at_release $lock_at_release windows $windows tones $tones table $table]
+    return [dict create lock_at_release $lock_at_release windows $windows table $table]
 }
 
-proc loop_deck {forced} {
-    set deck [bench::head "loop: macro with tune_ctrl in d_cosim"]
+proc part_deck {part forced} {
+    if {$part eq "function"} {
+        set deck [bench::head "loop: macro with tune_ctrl in d_cosim and two tones"]
+    } else {
+        set deck [bench::head "loop: macro without its filter, with tune_ctrl in d_cosim" search]
+    }
     append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
-    append deck [bench::supplies] [bench::macro] [stimulus $forced] [bench::limiter]
+    append deck [bench::supplies] [bench::macro] [port_stimulus $forced]
+    if {$part eq "function"} {
+        append deck [tone_stimulus] [bench::limiter]
+    }
     return $deck
 }
 
 # ONE PART
-# XSPICE runs these decks with a truncation tolerance of 1. With 3 (xtrtol)
-# the lock run at ff_cold stopped on 'timestep too small' after 26 us and
-# 13 minutes (signoff sim, 20 Dec 2026), and with 7 three of five corners
-# stopped, so 1 stays. A run that stops starts again with a tighter reltol,
-# given as a command.
+# XSPICE runs these decks with a truncation tolerance of 1. Each part starts
+# at 3 (xtrtol), which takes about a quarter fewer time points, and after a
+# 'timestep too small' starts again at 1, then with a tighter reltol.
+set parts {lock hold function}
 if {[llength $argv] == 2} {
     lassign $argv part forced
-    if {$part ni {lock hold} || ![string is integer -strict $forced]} {
-        error "loop: a part is run as 'loop.tcl lock|hold CODE', not \"$argv\""
+    if {$part ni $parts || ![string is integer -strict $forced]} {
+        error "loop: a part is run as 'loop.tcl lock|hold|function CODE', not \"$argv\""
     }
     bench::setup
-    set result [bench::with_settings "loop $part" $part {{} {option reltol=5e-5}} \
-        [list run_loop $part [loop_deck $forced] $forced]]
+    set result [bench::with_settings "loop $part" $part {{set xtrtol=3} {} {option reltol=5e-5}} \
+        [list run_part $part [part_deck $part $forced] $forced]]
     meas::write_text [file join [bench::get dir] loop_$part.dict] $result
     exit 0
 }
@@ -183,9 +198,9 @@ set lowest [tcl::mathfunc::min {*}$codes]
 set forced [expr {max(0, $lowest - 1)}]
 bench::note "forcing code $forced, one below the locked codes $codes, and code $lowest"
 
-# BOTH PARTS
+# THREE PARTS
 set runs {}
-foreach part {lock hold} code [list $forced $lowest] {
+foreach part $parts code [list $forced $lowest $lowest] {
     set folder [file join $dir $part]
     file delete -force $folder
     file mkdir $folder
@@ -204,27 +219,29 @@ if {[llength $failed] > 0} {
     error "loop: [join $failed {; }]"
 }
 set results [dict create]
-foreach part {lock hold} {
+foreach part $parts {
     set channel [open [file join $dir $part loop_$part.dict]]
     dict set results $part [read $channel]
     close $channel
 }
-set lock_at_release [expr {max([dict get $results lock lock_at_release], [dict get $results hold lock_at_release])}]
+set lock_at_release 0
+foreach part $parts {
+    set lock_at_release [expr {max($lock_at_release, [dict get $results $part lock_at_release])}]
+}
 set hold_end [lindex [dict get $results hold windows] end]
-set tones [dict get $results hold tones]
-set table [dict get $results hold table]
 
 # FIGURES
-# Each tone is read over the last 10 us of its 16 us, 20 whole periods. The
-# lock part stops at lock, so the held code is the move from the lowest
-# locked code over the hold part's window.
-set data [meas::read_table $table]
+# Each tone is read over 5 us, 10 whole periods, from 2 us after the release
+# for the wanted tone and 3 us after the switch for the image. The lock
+# part stops at lock, so the held code is the move from the lowest locked
+# code over the hold part's window.
+set data [meas::read_table [dict get $results function table]]
 set amplitude [dict create]
-foreach {name start} $tones {
+foreach {name start} {wanted 11e-6 image 19e-6} {
     set times {}
     set values {}
     foreach t [dict get $data time] v [dict get $data out_i] {
-        if {$t >= $start + 6e-6 && $t <= $start + 16e-6} {
+        if {$t >= $start - 0.5e-9 && $t <= $start + 5e-6 + 0.5e-9} {
             lappend times $t
             lappend values $v
         }

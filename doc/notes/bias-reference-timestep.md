@@ -36,3 +36,9 @@ The MIM is gone. `signoff sim` of the tuned bench at tt with its 20 mismatch sam
 | without it | 2 | 3 of 21 |
 
 With the CI run, that is 24 of 46 searches with the MIM against 8 of 42 without it, every stop at iref. The nominal figures at tt did not move (0.7101%, 34.94 dB, 76.41 nV/rtHz, 1.089 MHz). The mismatch samples did, because the MIM carried an area mismatch draw of its own and every later draw moved with it. The start-up deck without the MIM ran through at all five corners and settled sooner (3.89 us at tt and 4.44 us at ss_cold, against 4.14 and 4.81 us). The cause of the stops that remain is still not known.
+
+## Third attempt
+
+The start-up deck without the MIM was run at the five corners with the project's options alone, without its trtol of 1 (`signoff sim`, 20 Dec 2026). tt, ss_hot and ff_hot ran through (3.89, 4.43 and 3.30 us, in 184, 153 and 227 s of CPU), and ss_cold and ff_cold stopped on 'timestep too small, trouble with node iref' at 7.51 and 10.16 us.
+
+The step at the stop was 1.25e-20 s. One reading fits these runs and is not proven. At such a step the gate charge's companion conductance, about 1.5e9 S for 15 pF, swamps the rest of the node, so the Newton update at iref is the error in the computed charge divided by the node capacitance, and a charge error near 1e-4 of the gate charge is enough to fail the test. A linear capacitor on the node raises the capacitance that the error is divided by; the MIM's 55 mOhm cannot do that at such a step, where it is about 18 S against 1e9 S. An ideal 10 pF from iref to ground in the bench, standing for a reference line decoupled on the chip, carried ss_cold and ff_cold through (4.79 and 3.68 us, in 188 and 312 s), and 1 pF did not help at ss_cold. With the 10 pF at all five corners, ff_hot then stopped at 11.11 us, at iref again. The capacitor moves the stops and does not end them, so the benches do without it, and the start-up deck keeps trtol 1.
