@@ -12,8 +12,8 @@ include scripts/logic.mk
 include scripts/layout.mk
 
 # The loop bench at the typical corner: the macro forced one code below lock
-# and released until lock, and beside it the macro forced at the locked code
-# with the wanted and the image tone.
+# and released until lock, beside it the macro forced at the locked code for
+# one window, and the whole macro with the wanted and the image tone.
 demo: all
 	signoff sim signoff/nelif.toml loop --corner tt
 

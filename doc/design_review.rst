@@ -241,15 +241,17 @@ and stands in ``signoff/pending``.
      - The loop bench's transient runs at 20 to 26 s a simulated
        microsecond, twice the rate of the same macro without the logic.
      - Partly fixed. XSPICE sets trtol to 1 because of the d_cosim
-       instance. 3 takes a quarter less time, and the power bench starts
-       there, but the loop stopped on a time step at ff_cold with it, so the
-       loop keeps 1. The port sequence is 9 us instead of 14, and each
-       corner's loop runs as two whole-macro transients side by side: one
-       forced one code below lock and read until lock, one forced at the
-       lowest locked code and released for a window with both tones, which
-       shows the hold. The transient's cost is in the oscillator's edges,
-       about 35 time points each, and in the Newton iterations of every
-       device at each point; five times the comparator's node capacitance
-       saved only 8% of the iterations.
+       instance; every loop part now starts at 3 and falls back to 1 after
+       a time-step stop. The port sequence is 9 us instead of 14, and each
+       corner runs three transients side by side: the lock part, forced
+       one code below lock and read until lock, and the hold part, forced
+       at the lowest locked code for one window, both without the filter,
+       which is outside the loop; and the function part, the whole macro
+       at that code with both tones while the loop runs, which ends inside
+       the first window. A corner takes 31 to 42 CPU minutes against 51 at
+       tt before. The transient's cost is in the oscillator's edges, about
+       35 time points each, and in the Newton iterations of every device
+       at each point; five times the comparator's node capacitance saved
+       only 8% of the iterations.
      - the note on XSPICE's truncation tolerance; loop bench CPU time in the
        README

@@ -75,12 +75,17 @@ no real-number model yet.
 1. The detector loops are split in the biquad's schematic, since a split cannot be placed in the flat extracted netlist; the rest of the macro around them is extracted.
 2. After that CI run the 10 pF MIM on the bias block's reference gate line was taken out, because it made the time-step stops of the trim searches more frequent (see the note on time-step stops at the reference gate line). It has no effect at DC, and the tuned bench's nominal figures at tt did not move, but it carried a mismatch draw, so the sample figures changed. These figures are from `signoff sim` of the tuned bench at tt with 20 samples and of the start-up bench at each corner, 20 Dec 2026, without the MIM; the CI run had 1.46 to 12.0% (16 outside), 32.44 dB, and 4.14 us at tt and 4.81 us at ss_cold. The dac, cmfb, hd3, power and loop benches at tt gave the CI run's figures again without the MIM, except that the loop locked in 2 windows instead of 1: code 59 counts 127.01 periods a window, on the edge of the band, so whether its first window counts 126 or 127 depends on the phase of the edges.
 
-The loop rows come from two whole-macro transients at each corner, run side
-by side: one forced one code below the lowest locked code and read until
-lock, and one forced at the lowest locked code and released for one window
-with the wanted tone and then the image, whose end gives the hold. In that
-window the logic still searches, so a count of 127 or 129 steps the code
-once; lock_hold is 1 at tt, ss_cold and ss_hot for that reason.
+The loop rows come from three transients at each corner, run side by side,
+each with tune_ctrl in d_cosim and the test port forcing a code until 9 us.
+The lock part is forced one code below the lowest locked code and read
+window by window until lock. The hold part is forced at the lowest locked
+code and released for one window, whose end gives the hold. These two leave
+the filter out, since it is outside the loop and loads its bias lines only
+with gates. The function part is the whole macro forced at the lowest
+locked code and released, with the wanted tone and from 16 us the image,
+each read over 10 periods while the loop runs. The logic still searches in
+the hold window, so a count of 127 or 129 steps the code once; lock_hold is
+1 at tt, ss_cold and ss_hot for that reason.
 
 The drawn core passes DRC with zero errors and LVS with a match, its row
 holds at every corner and its planted layout fault fails LVS
@@ -129,8 +134,8 @@ core into `build/layout/nelif_biquad.gds`, extracts it and writes the merged
 netlist that the macro benches simulate. `make layout-png` redraws
 `doc/layout.png`. `make demo` runs the loop bench at the typical corner: the
 macro forced one code below lock through the test port and released until
-it locks, and beside it the macro forced at the locked code and fed the
-wanted and the image tone for one window. The test command, which CI runs
+it locks, beside it the macro forced at the locked code for one window, and
+the whole macro fed the wanted and the image tone while its loop runs. The test command, which CI runs
 through `.ci/run`, is
 
     make check

@@ -36,7 +36,7 @@ The loop deck at ff_cold was run to 24 us outside signoff on 20 Dec 2026 with xt
 | 3 | 21,829 | 119,399 | 733 s |
 | 7 | stopped at 13.1 us | | |
 
-The power bench now starts at 3, which takes a quarter less time than 1, and starts again at 1 after a stop. The loop bench tried the same, and its run at ff_cold stopped on 'timestep too small' after 26 us and 13 minutes (`signoff sim`, 20 Dec 2026), so the loop keeps 1.
+The power bench now starts at 3, which takes a quarter less time than 1, and starts again at 1 after a stop. The loop bench tried the same, and its run at ff_cold stopped on 'timestep too small' after 26 us and 13 minutes (`signoff sim`, 20 Dec 2026), so the loop kept 1 until its parts were split again (below).
 
 ## Where the time goes
 
@@ -49,3 +49,19 @@ Runs of the trim-search deck (oscillator, bias, DAC, vcm and cascode bias, about
 - The kit's MIM model puts 55 mOhm in series with each capacitor. A copy without it changed nothing in the time taken.
 
 The whole-macro decks add the filter, about 200 MOS more, and evaluate it at every one of these points, so a loop run costs 20 to 30 s a simulated microsecond at tt and more at ff_cold.
+
+## Three parts
+
+The loop bench now runs three transients a corner instead of two. The lock and hold parts leave the filter out (the search form of the top, about half of the devices), since the filter is outside the loop and loads vbn, vcas and vcm only with gates. The tones go to a third part, the whole macro forced at the lowest locked code and released, which ends at 24 us, inside the first window: the wanted tone is read over 11 to 16 us and the image over 19 to 24 us, 10 periods each. The hold part covers the window's end.
+
+`signoff sim` of the loop bench, 20 Dec 2026, on a machine shared with other runs:
+
+| Corner | XSPICE trtol | Lock windows | Hold codes | Pass gain | Tone rejection | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 1 | 2 | 1 | 7.319 dB | 35.21 dB | 2,503 s |
+| tt | 3 | 2 | 1 | 7.315 dB | 35.21 dB | 2,220 s |
+| ss_cold | 3 | 2 | 1 | 7.501 dB | 34.64 dB | 2,509 s |
+| ff_cold | 3 | 1 | 0 | 7.094 dB | 35.14 dB | 2,047 s |
+| ff_hot | 3 | 1 | 0 | 6.636 dB | 34.86 dB | 1,839 s |
+
+The two whole-macro parts had taken 51 CPU minutes at tt on a quieter machine, with 7.32 dB and 35.22 dB. Without the filter the lock and hold parts ran at about 14 s a simulated microsecond at trtol 1, against 27 s for the function part. The lock part takes the longest, 77 us where lock comes in the second window, as it does from one code below whenever that code's window counts out of band. Every part now starts at an XSPICE trtol of 3 and starts again at 1 after a time-step stop. None of the four corners above stopped, ff_cold included, where the whole-macro lock part had stopped at 3.
