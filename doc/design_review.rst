@@ -248,7 +248,7 @@ and stands in ``signoff/pending``.
        at the lowest locked code for one window, both without the filter,
        which is outside the loop; and the function part, the whole macro
        at that code with both tones while the loop runs, which ends inside
-       the first window. A corner takes 31 to 42 CPU minutes against 51 at
+       the first window. A corner takes 27 to 42 CPU minutes against 51 at
        tt before. The transient's cost is in the oscillator's edges, about
        35 time points each, and in the Newton iterations of every device
        at each point; five times the comparator's node capacitance saved

@@ -61,7 +61,8 @@ The loop bench now runs three transients a corner instead of two. The lock and h
 | tt | 1 | 2 | 1 | 7.319 dB | 35.21 dB | 2,503 s |
 | tt | 3 | 2 | 1 | 7.315 dB | 35.21 dB | 2,220 s |
 | ss_cold | 3 | 2 | 1 | 7.501 dB | 34.64 dB | 2,509 s |
+| ss_hot | 3 | 1 | 0 | 7.214 dB | 34.69 dB | 1,614 s |
 | ff_cold | 3 | 1 | 0 | 7.094 dB | 35.14 dB | 2,047 s |
 | ff_hot | 3 | 1 | 0 | 6.636 dB | 34.86 dB | 1,839 s |
 
-The two whole-macro parts had taken 51 CPU minutes at tt on a quieter machine, with 7.32 dB and 35.22 dB. Without the filter the lock and hold parts ran at about 14 s a simulated microsecond at trtol 1, against 27 s for the function part. The lock part takes the longest, 77 us where lock comes in the second window, as it does from one code below whenever that code's window counts out of band. Every part now starts at an XSPICE trtol of 3 and starts again at 1 after a time-step stop. None of the four corners above stopped, ff_cold included, where the whole-macro lock part had stopped at 3.
+The two whole-macro parts had taken 51 CPU minutes at tt on a quieter machine, with 7.32 dB and 35.22 dB. Without the filter the lock and hold parts ran at about 14 s a simulated microsecond at trtol 1, against 27 s for the function part. At trtol 3 the five corners took 170 CPU minutes in all. The lock part takes the longest, 77 us where lock comes in the second window, as it does from one code below whenever that code's window counts out of band. Every part now starts at an XSPICE trtol of 3 and starts again at 1 after a time-step stop. None of the five corners stopped, ff_cold included, where the whole-macro lock part had stopped at 3.
