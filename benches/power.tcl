@@ -21,7 +21,7 @@ set vddd [bench::get vddd]
 # Reset ends at 2 us. The average runs from 6 to 12 us, once the bias, vcm
 # and the oscillator have settled (within 5 us at every corner in the
 # start-up bench). XSPICE's truncation tolerance is 3 first and 1 after a
-# time-step stop; the loop bench keeps 1, since it stopped with 3 at ff_cold.
+# time-step stop, as in the loop bench.
 set deck [bench::head "power: analog macro with tune_ctrl in d_cosim"]
 append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
 append deck [bench::supplies] [bench::macro] [bench::limiter] "

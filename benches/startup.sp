@@ -6,7 +6,7 @@
 
 * SUPPLIES AND REFERENCE
 * The reference is on from the start, as in the other benches: a ramped
-* reference current stopped ngspice on 'timestep too small' at iref.
+* reference current stopped ngspice on 'timestep too small'.
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vlogic vddd 0 dc {vddd} pwl(0 0 1u {vddd})
 iref vdd iref 10u
@@ -44,9 +44,9 @@ clim_out_in out_in 0 50f
 clim_out_qp out_qp 0 50f
 clim_out_qn out_qn 0 50f
 
-* With the default truncation tolerance the run stopped on 'timestep too
-* small' at iref at ff_hot (5.7 us, with a MIM on iref since taken out);
-* trtol = 1 takes shorter steps there.
+* With the default truncation tolerance a Newton solve across a comparator
+* edge diverged now and then and stopped the run on 'timestep too small'
+* (ss_cold and ff_cold). trtol = 1 takes shorter steps into the edges.
 .option trtol=1
 
 .control

@@ -209,8 +209,11 @@ and stands in ``signoff/pending``.
      - Partly fixed. A 10 pF MIM put on the reference gate line for it made
        the stops more frequent: 24 of 46 searches stopped with it (the CI
        run of 20 Dec 2026 at commit 679436b and a ``signoff sim`` of 21
-       searches), 8 of 42 without it, so it was taken out. The stops that
-       remain start again with trtol = 1; their cause was not found.
+       searches), 8 of 42 without it, so it was taken out. The cause is
+       not at iref: a Newton solve across a comparator edge diverges to
+       NaN, and ngspice names the first NaN node. The stops that remain
+       start again with trtol = 1, which traced runs of the start-up deck
+       showed free of such solves at every corner.
      - search logs of the CI run; the note on the reference gate line
    * - R3-9
      - serious

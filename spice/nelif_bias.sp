@@ -6,8 +6,8 @@
 * The PMOS units of the ladder source work the same way at 0.5 uA, with the long finger at vdd.
 
 * REFERENCE
-* No MIM on the gate line: 10 pF of MIM here made the trim searches'
-* time-step stops at iref about three times as frequent.
+* No MIM on the gate line: 10 pF of MIM, put here against the simulator's
+* time-step stops, made them about three times as frequent.
 xreference_lower reference_mid iref vss vss sg13_lv_nmos w=40u l=4u ng=40      ; 40 units take the 10 uA
 xreference_upper iref iref reference_mid vss sg13_lv_nmos w=480u l=3u ng=40    ; l=3u: l=1u left 4% at 0.25 V
 

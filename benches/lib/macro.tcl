@@ -163,10 +163,8 @@ vhold_qb qb vss dc {vdd}} text
     return $text
 }
 
-# Supplies ramp over 1 us for transients started with uic. The DC value
-# serves the operating point of the small-signal analyses. A ramped
-# reference current made ngspice stop on 'timestep too small' at iref, so
-# the reference is on from the start.
+# The reference current is on from the start: a ramped one made the
+# transients stop on 'timestep too small'.
 # Transients start from supplies ramped over 1 us. The small-signal decks
 # keep them steady instead: when Newton, gmin and source stepping all fail,
 # ngspice falls back on a transient operating point, which with ramped
@@ -394,8 +392,8 @@ proc ::bench::first_code {} {
     return 64
 }
 
-# ngspice stops now and then with 'timestep too small' in the comparator's
-# regenerative transitions, at a time that moves with any numerical
+# ngspice stops now and then with 'timestep too small' when a Newton solve
+# across a comparator edge diverges, at a time that moves with any numerical
 # setting. A failed search is run again in a new session with another
 # setting, and keeps the counts found so far.
 proc ::bench::search {deck dir {widen both}} {

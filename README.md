@@ -197,10 +197,13 @@ the loop bench 51 CPU minutes at tt for its two parts.
 
 Simulations run with `cshunt=1e-15` (1 fF on every node) and gear
 integration. Transients of the whole macro and the trim searches still stop
-now and then on 'timestep too small' at iref; in the CI run
+now and then on 'timestep too small', named at iref; in the CI run
 above 13 of 25 tuned searches and 3 of 5 hd3 searches did, and without the
 reference MIM 8 of 42 tuned searches did in two `signoff sim` runs. A search or a
-tone run then starts again with trtol = 1, the loop parts with a tighter
-reltol, the power bench's runs with XSPICE's and ngspice's trtol at 1, and
-the start-up deck runs with trtol = 1 from the start. The cause is not
-found (see the note on time-step stops at the reference gate line).
+tone run then starts again with trtol = 1, the loop parts and the power
+bench's runs with XSPICE's trtol at 1 instead of 3 (the loop parts then
+with a tighter reltol), the power bench's logic run with trtol at 1, and
+the start-up deck runs with trtol = 1 from the start. The stop is a Newton
+solve across a comparator edge that diverges to NaN, from which no shorter
+step recovers; iref is only the first NaN node that ngspice names (see the
+note on time-step stops at the reference gate line).

@@ -17,3 +17,5 @@ The deck later set trtol to 1 in place of the tighter reltol, for the switched-r
 The run is now 12 us long instead of 15, with its final values taken over the last microsecond, which leaves 7 us after the slowest settling seen.
 
 Outside signoff, the ff_hot deck to 8 us stopped at 5.7 us as it stands and with gshunt 1e-12. It ran through without the 10 pF MIM on iref, with an ideal 10 pF capacitor in its place, with trtol 1 and with chgtol 1e-15. The kit's MIM model has 55 mOhm in series with its capacitor, which puts a sub-picosecond node next to iref, but any change of option or circuit moves these stops, so one run each proves no cause.
+
+The stops named iref are Newton solves across a comparator edge that diverge to NaN, from which no retry recovers (see the note on time-step stops at the reference gate line). trtol 1 shortens the steps into the edges, and with it no solve diverged at any corner.

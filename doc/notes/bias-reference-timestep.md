@@ -41,4 +41,15 @@ With the CI run, that is 24 of 46 searches with the MIM against 8 of 42 without 
 
 The start-up deck without the MIM was run at the five corners with the project's options alone, without its trtol of 1 (`signoff sim`, 20 Dec 2026). tt, ss_hot and ff_hot ran through (3.89, 4.43 and 3.30 us, in 184, 153 and 227 s of CPU), and ss_cold and ff_cold stopped on 'timestep too small, trouble with node iref' at 7.51 and 10.16 us.
 
-The step at the stop was 1.25e-20 s. One reading fits these runs and is not proven. At such a step the gate charge's companion conductance, about 1.5e9 S for 15 pF, swamps the rest of the node, so the Newton update at iref is the error in the computed charge divided by the node capacitance, and a charge error near 1e-4 of the gate charge is enough to fail the test. A linear capacitor on the node raises the capacitance that the error is divided by; the MIM's 55 mOhm cannot do that at such a step, where it is about 18 S against 1e9 S. An ideal 10 pF from iref to ground in the bench, standing for a reference line decoupled on the chip, carried ss_cold and ff_cold through (4.79 and 3.68 us, in 188 and 312 s), and 1 pF did not help at ss_cold. With the 10 pF at all five corners, ff_hot then stopped at 11.11 us, at iref again. The capacitor moves the stops and does not end them, so the benches do without it, and the start-up deck keeps trtol 1.
+An ideal 10 pF from iref to ground in the bench carried ss_cold and ff_cold through (4.79 and 3.68 us, in 188 and 312 s), and 1 pF did not help at ss_cold. With the 10 pF at all five corners, ff_hot then stopped at 11.11 us, at iref again. The capacitor moved the stops and did not end them, so the benches do without it, and the start-up deck keeps trtol 1.
+
+## Cause
+
+The stops do not start at iref. The start-up deck was run again without trtol 1 at the five corners, with a zero-current Verilog-A probe (compiled with openvaf) that printed 16 node voltages at every Newton iteration; it left the runs unchanged (ss_cold still stopped at 7.51079 us, and tt and ff_hot gave the same settle times).
+
+- At ss_cold ngspice tried a 10 ns step, the deck's largest, while the comparator was switching. After about 18 iterations near the solution, q, qb, osc and the comparator tail moved off, by iteration 35 nodes were at hundreds of volts, and from iteration 44 every watched node was NaN. iref stayed within 1.5 mV until then. ff_cold at 10.16 us went the same way from a 0.4 ns step.
+- Each of the 11 to 13 retries, every one an eighth of the last step down to 1e-19 s, started from the NaN iterate and stayed NaN. No step can get past such a point, and ngspice then names the first NaN node it checks, iref.
+- The runs that passed made the same excursions at most comparator edges, up to about 2 kV, and recovered because the numbers stayed finite. A stop comes when one excursion overflows, which is why its time moves with any change of option, device or stop point, and why a zero-current source added to the ss_cold deck let it run through. The kit's Verilog-A models have no voltage limiting that would hold such a solve back.
+- With trtol 1 none of the five corners had a solve at the iteration limit or a node more than 0.21 V outside the supplies, over 10,000 to 21,000 solves a corner, and the settle times were 3.89, 4.44, 4.43, 3.41 and 3.30 us.
+
+The MIM, the capacitor, the resistor and the finger changes above only moved where the steps fell against the comparator edges. The trim searches' stops are likely the same, and were not traced. The start-up deck keeps trtol 1, the searches and tone runs start again with it after a stop, and the comparator's regeneration, where the solves first leave the supplies, is where a lasting fix would go.
