@@ -29,3 +29,28 @@ In a tuned run at tt on the drawn core (`signoff sim`, 20 Dec 2026) every operat
 ## Third fix
 
 The sessions set `optran 0 1 1`, whose first flag turns the plain Newton start off. Three operating points and sweeps of the tt deck took 20 s against 48 s with it, both run side by side outside signoff. Once a session's operating point has needed the transient fallback, it sets `optran 0 0 0` and goes to the transient at once. The fallback runs 12 us in 50 ns steps instead of 20 us in 20 ns steps: on the ss_cold deck at code 86, 10 us gave the same vcm and outputs to 0.1 uV as 20 us.
+
+## Stepping at ss_cold
+
+Runs outside signoff on 21 Dec 2026 followed gmin and source stepping with `set ngdebug` on the cmfb bench's I-detector deck at ss_cold, codes 64 and 127.
+
+- Dynamic gmin stepping stalls at 5.3e-8 S (code 64) and 7.4e-8 S (code 127). At that gmin the divider of nelif_vcm is loaded so hard that its tap sits near 0.15 V instead of 0.63 V, vcm lies between 0.2 and 0.3 V and the OTA pairs are off. In this half-dead macro the held oscillator core has two branches (intp near 1.0 V or near 0.16 V at the same gmin), and a step from one to the other needs more Newton iterations than itl2 (50) allows. With the oscillator core replaced by its ladder, or with its integrator OTA or its comparator removed, gmin stepping completes at both codes.
+- With `option itl2=400` gmin stepping completed at both codes as well, but after 3318 and 5059 iterations, and with 100 or 200 it still failed at code 127. Raising itl2 therefore costs more than the transient.
+- True gmin stepping fails at its first step.
+- Source stepping stalls between 3.4 and 5.3% of the supplies (37 to 57 mV). It stalls near that supply also with the oscillator core, the comparator or the filter removed, so the cause most likely lies in the bias, DAC, vcm and cascode blocks near zero supply. We have not located it further.
+- The transient fallback starts from the state that the failed source stepping leaves. After 12 us it lies about 20 uV from the point that gmin stepping or a transient from zero reaches (vcm, both common modes, vcas), which is well inside the 0.1 mV that the benches need.
+
+The cost of one operating point of this deck, in Newton iterations:
+
+| Way to the operating point | Iterations |
+|---|---|
+| gmin stepping at tt, code 64 | 433 |
+| gmin stepping at ss_cold, code 64, comparator outputs held | 1108 |
+| 12 us transient from zero at ss_cold, code 127 | 1693 |
+| Failed stepping and the 12 us fallback at ss_cold, code 64 | 5004 |
+
+A 6 us transient took 1453 iterations and gave the same point to 1.1 uV, so the fallback's length is not where its time goes. Leaving source stepping out (`optran 0 1 0`) made true gmin stepping run for 38,000 iterations, after which the transient stopped on 'timestep too small', so the stepping order stays as it is.
+
+## Held comparator, tried
+
+A held form that also holds the comparator's own outputs, at the state that the railed integrator gives them (q_open high), was tried. Their state reaches no node outside the comparator, and with them held gmin stepping at code 64 reached the point of a 40 us transient from zero to 0.1 uV on every node printed. It let gmin stepping complete at code 64 of the I-detector deck only, not at code 127, nor in the Q-detector deck or the dac bench, and saved 20 s of 322 in the cmfb bench at ss_cold (`signoff sim`, CPU time, 12 transient operating points against 9) and nothing in the dac bench there (21 and 21). The benches keep the form as it was.

@@ -45,7 +45,7 @@ An ideal 10 pF from iref to ground in the bench carried ss_cold and ff_cold thro
 
 ## Cause
 
-The stops do not start at iref. The start-up deck was run again without trtol 1 at the five corners, with a zero-current Verilog-A probe (compiled with openvaf) that printed 16 node voltages at every Newton iteration; it left the runs unchanged (ss_cold still stopped at 7.51079 us, and tt and ff_hot gave the same settle times).
+The stops do not start at iref. The start-up deck was run again without trtol 1 at the five corners outside signoff (20 and 21 Dec 2026), with a zero-current Verilog-A probe (compiled with openvaf) that printed 16 node voltages at every Newton iteration; it left the runs unchanged (ss_cold still stopped at 7.51079 us, and tt and ff_hot gave the same settle times).
 
 - At ss_cold ngspice tried a 10 ns step, the deck's largest, while the comparator was switching. After about 18 iterations near the solution, q, qb, osc and the comparator tail moved off, by iteration 35 nodes were at hundreds of volts, and from iteration 44 every watched node was NaN. iref stayed within 1.5 mV until then. ff_cold at 10.16 us went the same way from a 0.4 ns step.
 - Each of the 11 to 13 retries, every one an eighth of the last step down to 1e-19 s, started from the NaN iterate and stayed NaN. No step can get past such a point, and ngspice then names the first NaN node it checks, iref.

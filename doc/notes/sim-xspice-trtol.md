@@ -54,7 +54,7 @@ The whole-macro decks add the filter, about 200 MOS more, and evaluate it at eve
 
 The loop bench now runs three transients a corner instead of two. The lock and hold parts leave the filter out (the search form of the top, about half of the devices), since the filter is outside the loop and loads vbn, vcas and vcm only with gates. The tones go to a third part, the whole macro forced at the lowest locked code and released, which ends at 24 us, inside the first window: the wanted tone is read over 11 to 16 us and the image over 19 to 24 us, 10 periods each. The hold part covers the window's end.
 
-`signoff sim` of the loop bench, 20 Dec 2026, on a machine shared with other runs:
+`signoff sim` of the loop bench, 20 and 21 Dec 2026, on a machine shared with other runs:
 
 | Corner | XSPICE trtol | Lock windows | Hold codes | Pass gain | Tone rejection | CPU time |
 |---|---|---|---|---|---|---|
