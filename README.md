@@ -33,16 +33,16 @@ from the kit's device generators, with I and Q as mirror images,
 common-centroid pairs and interleaved unit MIM arrays. The tuned, dac, cmfb
 and start-up benches simulate its extracted netlist, with Magic's parallel
 fingers merged into one device each by `scripts/merge_fingers.tcl`. The
-loop, hd3 and power benches, whose rows the specification sets on the
-hand-written circuit, simulate the schematic biquad with the extracted
-nodes' loads added.
+hd3 and power benches and the loop bench's function part, whose rows the
+specification sets on the hand-written circuit, simulate the schematic
+biquad with the extracted nodes' loads added.
 
 ![Drawn core](doc/layout.png)
 
 ## Results
 
-The figures come from the CI run of 20 Dec 2026 (`.ci/run` on a clean clone
-of commit 679436b with an empty HOME, `signoff run` under `make check`),
+The figures come from the CI run of 21 Dec 2026 (`.ci/run` on a clean clone
+of commit 58eeec9 with an empty HOME, `signoff run` under `make check`),
 which passed. Rows marked "extracted" simulate the drawn core's extracted
 netlist inside the whole macro on transistors, with the rest of the macro
 schematic. Rows marked "schematic with loads" simulate the hand-written
@@ -52,28 +52,29 @@ no real-number model yet.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| centre_tuned | at most 4% | 0.71% | 13.18% at ss_cold, 5.00% at ss_hot, 4.84% at ff_hot | extracted | not met |
-| centre_tuned_mismatch (project) | at most 4% | 0.69 to 12.35% over 20 samples, 10 outside (2) | 12.35% | extracted | not met |
-| image_rejection | at least 22 dB | 34.94 dB | 34.02 dB at ss_cold | extracted | met |
-| image_rejection_mismatch | at least 22 dB | 30.39 dB, worst of 20 samples (2) | | extracted | met |
+| centre_tuned | at most 4% | 0.71% | 13.71% at ss_cold, 5.00% at ss_hot, 4.84% at ff_hot | extracted | not met |
+| centre_tuned_mismatch (project) | at most 4% | 0.69 to 12.35% over 20 samples, 10 outside | 12.35% | extracted | not met |
+| image_rejection | at least 22 dB | 34.94 dB | 33.98 dB at ss_cold | extracted | met |
+| image_rejection_mismatch | at least 22 dB | 30.39 dB, worst of 20 samples | | extracted | met |
 | noise | at most 100 nV/rtHz | 76.41 | 92.85 at ff_hot | extracted | met |
-| bandwidth (project) | 0.954 to 1.166 MHz | 1.089 MHz | 1.252 MHz at ss_cold, 1.179 MHz at ss_hot | extracted | not met |
-| hd3 | at most -30 dBc | -40.34 dBc | -35.25 dBc at ff_cold | schematic with loads | met |
+| bandwidth (project) | 0.954 to 1.166 MHz | 1.089 MHz | 1.260 MHz at ss_cold, 1.179 MHz at ss_hot | extracted | not met |
+| hd3 | at most -30 dBc | -40.34 dBc | -35.28 dBc at ff_cold | schematic with loads | met |
 | power | at most 400 uW | 302.7 uW | tt only | schematic with loads | met |
-| function (tone rejection) | at least 22 dB | 35.21 dB | 34.65 dB at ss_cold and ss_hot | schematic with loads | met |
-| function_pass | at least 3 dB | 7.32 dB | 6.65 dB at ff_hot | schematic with loads | met |
-| lock_windows | at most 3 | 1 (2 after the change of note 2) | 1 at every corner | schematic with loads | met |
-| lock_hold | at most 1 code | 1 | 1 at tt, ss_cold and ss_hot | schematic with loads | met |
+| function (tone rejection) | at least 22 dB | 35.21 dB | 34.64 dB at ss_cold | schematic with loads | met |
+| function_pass | at least 3 dB | 7.32 dB | 6.64 dB at ff_hot | schematic with loads | met |
+| lock_windows | at most 3 | 2 | 2 at tt and ss_cold, 1 elsewhere | schematic | met |
+| lock_hold | at most 1 code | 1 | 1 at tt and ss_cold, 0 elsewhere | schematic | met |
 | dac_step | at most 1% | 0.72% | 0.950% at ff_cold | extracted | met |
 | dac_range | at least 2% | 34.9% | 6.78% at ss_hot | extracted | met |
 | cmfb_stability | at least 45 deg | 60.1 deg | 52.0 deg at ff_cold | schematic core (1) | met |
 | node1_common_mode (project) | at most 40 mV | 11.5 mV | 24.9 mV at ss_hot | schematic core (1) | met |
-| startup | at most 10 us | 3.89 us (2) | 4.44 us at ss_cold (2) | extracted | met |
+| startup | at most 10 us | 3.89 us | 4.44 us at ss_cold | extracted | met |
 | core_image_rejection (drawn core alone) | at least 22 dB | 35.05 dB | 29.60 dB at ff_cold | extracted | met |
 | model, logic bench and flow rows | | | | | not built |
 
 1. The detector loops are split in the biquad's schematic, since a split cannot be placed in the flat extracted netlist; the rest of the macro around them is extracted.
-2. After that CI run the 10 pF MIM on the bias block's reference gate line was taken out, because it made the time-step stops of the trim searches more frequent (see the note on time-step stops at the reference gate line). It has no effect at DC, and the tuned bench's nominal figures at tt did not move, but it carried a mismatch draw, so the sample figures changed. These figures are from `signoff sim` of the tuned bench at tt with 20 samples and of the start-up bench at each corner, 20 Dec 2026, without the MIM; the CI run had 1.46 to 12.0% (16 outside), 32.44 dB, and 4.14 us at tt and 4.81 us at ss_cold. The dac, cmfb, hd3, power and loop benches at tt gave the CI run's figures again without the MIM, except that the loop locked in 2 windows instead of 1: code 59 counts 127.01 periods a window, on the edge of the band, so whether its first window counts 126 or 127 depends on the phase of the edges.
+
+At ss_cold the trim search stopped on a time step and started again with trtol 1, and in that run code 88 counted 128.75 periods a window, inside the band, so the locked codes were 85 to 88 and the worst centre 13.71%; the CI run before found 85 to 87 and 13.18%. The lock rows come from the macro without its filter (below), hence "schematic".
 
 The loop rows come from three transients at each corner, run side by side,
 each with tune_ctrl in d_cosim and the test port forcing a code until 9 us.
@@ -85,7 +86,7 @@ with gates. The function part is the whole macro forced at the lowest
 locked code and released, with the wanted tone and from 16 us the image,
 each read over 10 periods while the loop runs. The logic still searches in
 the hold window, so a count of 127 or 129 steps the code once; lock_hold is
-1 at tt, ss_cold and ss_hot for that reason.
+1 at tt and ss_cold for that reason.
 
 The drawn core passes DRC with zero errors and LVS with a match, its row
 holds at every corner and its planted layout fault fails LVS
@@ -144,42 +145,42 @@ It runs the tests of the measurement procedures, the benches' own
 procedures and the logic, then `signoff run` on every configuration in
 `signoff/`.
 
-The last CI run (`.ci/run` on a clean clone of commit 679436b with an
-empty HOME, 20 Dec 2026, on this machine's 8 cores) passed in 62 minutes
-(3,694 s), with 449 minutes of user CPU time. Both configurations ended as
-they should: `nelif` SIGNOFF OPEN with every failed row in
-`signoff/pending`, `nelif_core` SIGNOFF PASS. A second clean-clone run, of
-commit 0b207bf (after the reference MIM was taken out and the review
-changes), was started at 20:57 the same day under `/usr/bin/time` and had
-not ended 40 minutes later, with its loop runs still in their first window,
-so no time is recorded for it here. 62 minutes is over the 30 minutes
-and 180 CPU minutes aimed at, and on a machine with 2 cores it would take
-about 225 minutes. The loop bench takes 40% of the time: its whole-macro
-transients cost 20 to 30 s a simulated microsecond at tt, most of it in
-the oscillator's comparator trips, and no numerical setting tried cut that
-by more than a quarter (see the note on XSPICE's truncation tolerance).
-signoff starts the runs in the order of the locked rows, so the five loop
-runs began 15 minutes into `signoff run`, after the tuned and hd3 runs.
+The last CI run (`.ci/run` on a clean clone of commit 58eeec9 with an
+empty HOME, 21 Dec 2026, on this machine's 8 cores, under `/usr/bin/time`)
+passed in 63 minutes (3,805 s), with 406 minutes of user CPU time (24,332 s).
+Both configurations ended as they should: `nelif` SIGNOFF OPEN with every
+failed row in `signoff/pending`, `nelif_core` SIGNOFF PASS. The run before
+it, of commit 679436b with the two-part loop bench, took 62 minutes and 449
+CPU minutes. Both are over the 30 minutes and 180 CPU minutes aimed at, and
+on a machine with 2 cores this run would take about 205 minutes. The loop
+bench takes about 40% of the CPU time: its transients cost 14 s (without
+the filter) to 27 s (the whole macro) a simulated microsecond at tt, most
+of it in the oscillator's comparator trips (see the note on XSPICE's
+truncation tolerance). signoff starts the runs in the order of the locked
+rows, so the five loop runs began 16 minutes into `signoff run`, after the
+tuned, hd3 and power runs, and the ss_cold loop ended last, 40 minutes
+later.
 
 Minutes of each run in that CI run, wall time of one bench at one corner on
-a machine busy with 8 to 13 ngspice processes (one thread each; the loop
-bench runs two at once):
+a machine busy with up to 18 ngspice processes (one thread each; the loop
+bench runs three at once):
 
 | Bench | Runs | tt | Other corners |
 |---|---|---|---|
-| tuned | 5 corners, 20 samples | 3.1 | 2.4 to 7.0 (ss_cold); samples 4.2 on average |
-| loop | 5 | 37.6 | 33.9 to 39.4 (ff_cold) |
-| hd3 | 5 | 3.7 | 4.0 to 9.5 (ss_hot) |
-| dac | 5 | 5.3 | 3.8 to 12.5 (ss_cold) |
-| cmfb | 5 | 3.8 | 2.8 to 9.8 (ss_cold) |
-| startup | 5 | 8.0 | 5.3 to 7.5 |
-| power | 1 | 29.1 | |
-| core (signoff/nelif_core.toml, whole run) | 5 corners, 2 planted faults | about 4 minutes in all for DRC, LVS, extraction, the bench and both faults | |
+| tuned | 5 corners, 20 samples | 3.1 | 2.5 to 8.7 (ss_cold); samples 4.3 on average |
+| loop | 5 | 36.3 | 23.7 to 40.2 (ss_cold) |
+| hd3 | 5 | 3.9 | 4.0 to 8.6 (ff_hot) |
+| dac | 5 | 9.9 | 4.9 to 20.5 (ss_cold) |
+| cmfb | 5 | 4.5 | 3.1 to 7.8 (ss_cold) |
+| startup | 5 | 7.3 | 5.2 to 9.9 (ff_cold) |
+| power | 1 | 36.9 | |
+| core (signoff/nelif_core.toml, whole run) | 5 corners, 2 planted faults | about 6 minutes in all for DRC, LVS, extraction, the bench and both faults | |
 
-On a quieter machine (`signoff sim`, 3 to 8 runs at once, 20 Dec 2026) a
-tuned run took 3.4 CPU minutes at tt and 6.7 at ss_cold, hd3 3.6 at tt,
-start-up 4.4 to 8.8 at the five corners, dac 8.2 and cmfb 6.5 at ss_cold, and
-the loop bench 51 CPU minutes at tt for its two parts.
+CPU time of one run at tt, from `signoff sim` on a machine shared with a few
+other runs (20 and 21 Dec 2026): tuned 3.4 minutes (6.7 at ss_cold), hd3
+3.6, start-up 4.4 to 8.8 over the five corners, dac 3.8 to 4.3 and cmfb 2.9,
+the loop bench 37 minutes for its three parts (27 to 42 over the corners),
+and the power bench's logic run alone 14 minutes.
 
 ## Layout of the project
 
