@@ -175,10 +175,12 @@ and stands in ``signoff/pending``.
        over 1.5 us; the extracted core's fingers are merged; small-signal
        sessions skip the plain Newton start and go straight to the
        transient operating point once it is needed; the start-up, power
-       and loop runs are shorter; the cross-coupling fault runs on the
-       drawn core's own row. Open: the loop bench's whole-macro transients
-       still take about half of the CPU time, and CI misses 30 minutes and
-       180 CPU minutes; the README gives its times.
+       and loop runs are shorter, and the loop's lock and hold parts leave
+       out the filter; the cross-coupling fault runs on the drawn core's
+       own row. Open: CI took 63 minutes and 406 CPU minutes on a clean
+       clone (21 Dec 2026), against 30 minutes and 180 CPU minutes, and
+       the loop bench still takes about 40% of the CPU time; the README
+       gives its times.
      - CI time and each bench's CPU time in the README
    * - R3-5
      - moderate

@@ -41,7 +41,7 @@ With the CI run, that is 24 of 46 searches with the MIM against 8 of 42 without 
 
 The start-up deck without the MIM was run at the five corners with the project's options alone, without its trtol of 1 (`signoff sim`, 20 Dec 2026). tt, ss_hot and ff_hot ran through (3.89, 4.43 and 3.30 us, in 184, 153 and 227 s of CPU), and ss_cold and ff_cold stopped on 'timestep too small, trouble with node iref' at 7.51 and 10.16 us.
 
-An ideal 10 pF from iref to ground in the bench carried ss_cold and ff_cold through (4.79 and 3.68 us, in 188 and 312 s), and 1 pF did not help at ss_cold. With the 10 pF at all five corners, ff_hot then stopped at 11.11 us, at iref again. The capacitor moved the stops and did not end them, so the benches do without it, and the start-up deck keeps trtol 1.
+An ideal 10 pF from iref to ground in copies of those two decks, run with ngspice alone, carried ss_cold and ff_cold through (4.79 and 3.68 us, in 188 and 312 s), and 1 pF did not help at ss_cold. With the 10 pF in the deck at all five corners (`signoff sim`), ff_hot then stopped at 11.11 us, at iref again. The capacitor moved the stops and did not end them, so the benches do without it, and the start-up deck keeps trtol 1.
 
 ## Cause
 
