@@ -10,6 +10,13 @@ set release 9e-6
 set window 32e-6
 set most_windows 4
 
+# Function part: the image tone takes over from the wanted one at a zero
+# crossing, and each tone is read over the last 5 us (10 periods) before the
+# switch and before the end, which falls inside the first window.
+set tone_switch 16e-6
+set function_end 24e-6
+set tone_span 5e-6
+
 proc port_sequence {code vddd} {
     set clock "0 0"
     set data "0 0"
@@ -50,13 +57,15 @@ clock lock 0 1p
 "
 }
 
-# The wanted tone runs from the start and the image tone takes over at
-# 16 us, at a zero crossing, with 50 mVpp differential on each input.
+# 50 mVpp differential on each input, the wanted tone from the start
 proc tone_stimulus {} {
+    global tone_switch
+    set on [format %.6g $tone_switch]
+    set off [format %.6g [expr {$tone_switch + 10e-9}]]
     return "
 * TONES
-vwanted wanted 0 pwl(0 1 16u 1 16.01u 0)
-vimage image 0 pwl(0 0 16u 0 16.01u 1)
+vwanted wanted 0 pwl(0 1 $on 1 $off 0)
+vimage image 0 pwl(0 0 $on 0 $off 1)
 bsip sip vcm v = 0.0125*(v(wanted) + v(image))*sin(4e6*pi*time)
 bsin sin vcm v = -0.0125*(v(wanted) + v(image))*sin(4e6*pi*time)
 bsqp sqp vcm v = 0.0125*(v(wanted)*sin(4e6*pi*time - pi/2) + v(image)*sin(4e6*pi*time + pi/2))
@@ -93,8 +102,7 @@ proc read_state {session time} {
 # The filter is outside the loop and loads vbn, vcas and vcm only with
 # gates, so the lock and hold parts leave it out, which halves the devices
 # that every time point evaluates. The function part carries it and ends
-# 15 us after the release, inside the first window, since the hold part
-# covers the window's end.
+# inside the first window, since the hold part covers the window's end.
 proc run_part {part deck forced setting name} {
     set session [meas::spice_open [bench::get dir] $deck $name]
     try {
@@ -108,7 +116,7 @@ proc run_part {part deck forced setting name} {
 }
 
 proc part_session {session forced part} {
-    global release window most_windows
+    global release window most_windows function_end
     set saved "v(osc) v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)"
     if {$part eq "function"} {
         set saved "v(out_ip) v(out_in) $saved"
@@ -145,8 +153,8 @@ proc part_session {session forced part} {
             bench::note "hold: end of the window: code [lindex $windows end 0], lock [lindex $windows end 1]"
         }
         function {
-            lappend windows [read_state $session 24e-6]
-            bench::note "function: at 24 us: code [lindex $windows end 0], lock [lindex $windows end 1]"
+            lappend windows [read_state $session $function_end]
+            bench::note "function: at the end: code [lindex $windows end 0], lock [lindex $windows end 1]"
             set table [file join [bench::get dir] loop_function.txt]
             meas::spice_cmd $session [join [list \
                 "linearize v(out_ip) v(out_in)" \
@@ -231,17 +239,15 @@ foreach part $parts {
 set hold_end [lindex [dict get $results hold windows] end]
 
 # FIGURES
-# Each tone is read over 5 us, 10 whole periods, from 2 us after the release
-# for the wanted tone and 3 us after the switch for the image. The lock
-# part stops at lock, so the held code is the move from the lowest locked
-# code over the hold part's window.
+# The lock part stops at lock, so the held code is the move from the lowest
+# locked code over the hold part's window.
 set data [meas::read_table [dict get $results function table]]
 set amplitude [dict create]
-foreach {name start} {wanted 11e-6 image 19e-6} {
+foreach {name end} [list wanted $tone_switch image $function_end] {
     set times {}
     set values {}
     foreach t [dict get $data time] v [dict get $data out_i] {
-        if {$t >= $start - 0.5e-9 && $t <= $start + 5e-6 + 0.5e-9} {
+        if {$t >= $end - $tone_span - 0.5e-9 && $t <= $end + 0.5e-9} {
             lappend times $t
             lappend values $v
         }
