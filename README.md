@@ -145,14 +145,16 @@ It runs the tests of the measurement procedures, the benches' own
 procedures and the logic, then `signoff run` on every configuration in
 `signoff/`.
 
-The last CI run (`.ci/run` on a clean clone of commit 58eeec9 with an
+The last CI run (`.ci/run` on a clean clone of commit 5837887 with an
 empty HOME, 21 Dec 2026, on this machine's 8 cores, under `/usr/bin/time`)
-passed in 63 minutes (3,805 s), with 406 minutes of user CPU time (24,332 s).
+passed in 61 minutes (3,660 s), with 403 minutes of user CPU time (24,165 s),
+and gave every figure of the run of 58eeec9 that the results table quotes.
 Both configurations ended as they should: `nelif` SIGNOFF OPEN with every
-failed row in `signoff/pending`, `nelif_core` SIGNOFF PASS. The run before
-it, of commit 679436b with the two-part loop bench, took 62 minutes and 449
-CPU minutes. Both are over the 30 minutes and 180 CPU minutes aimed at, and
-on a machine with 2 cores this run would take about 205 minutes. The loop
+failed row in `signoff/pending`, `nelif_core` SIGNOFF PASS. The run of
+58eeec9 took 63 minutes and 406 CPU minutes, and the one of 679436b, with
+the two-part loop bench, 62 minutes and 449 CPU minutes. All are over the
+30 minutes and 180 CPU minutes aimed at, and on a machine with 2 cores the
+last run would take about 200 minutes, past the 120 that CI is given. The loop
 bench takes about 40% of the CPU time: its transients cost 14 s (without
 the filter) to 27 s (the whole macro) a simulated microsecond at tt, most
 of it in the oscillator's comparator trips (see the note on XSPICE's
@@ -161,7 +163,7 @@ rows, so the five loop runs began 16 minutes into `signoff run`, after the
 tuned, hd3 and power runs, and the ss_cold loop ended last, 40 minutes
 later.
 
-Minutes of each run in that CI run, wall time of one bench at one corner on
+Minutes of each run in the CI run of 58eeec9, wall time of one bench at one corner on
 a machine busy with up to 18 ngspice processes (one thread each; the loop
 bench runs three at once):
 
