@@ -11,11 +11,15 @@ set window 32e-6
 set most_windows 4
 
 # Function part: the image tone takes over from the wanted one at a zero
-# crossing, and each tone is read over the last 5 us (10 periods) before the
-# switch and before the end, which falls inside the first window.
-set tone_switch 16e-6
-set function_end 24e-6
-set tone_span 5e-6
+# crossing, and each tone is read over the last 2.5 us (5 periods) before the
+# switch and before the end, which falls inside the first window. The forced
+# code reaches the DAC at 6.5 us, 3.5 us before the wanted tone is read, and
+# the image is read from 3 us after the switch. The filter's poles decay
+# with 0.42 us, so both reads start more than seven time constants after
+# their last change.
+set tone_switch 12.5e-6
+set function_end 18e-6
+set tone_span 2.5e-6
 
 proc port_sequence {code vddd} {
     set clock "0 0"
@@ -92,17 +96,16 @@ proc read_state {session time} {
 
 # PARTS
 # Each part is one paused transient from the supply ramp through the port
-# sequence, in a folder of its own, and the three run side by side.
+# sequence, in a folder of its own, and the two run side by side.
 #   lock      forced one code below the locked codes, released, and read
-#             window by window until lock
-#   hold      forced at the lowest locked code and released for one window;
-#             its end shows whether the code held
+#             window by window until lock; the window in which lock rises
+#             also gives the hold
 #   function  the whole macro forced at the lowest locked code and released,
 #             with the wanted and then the image tone while the loop runs
 # The filter is outside the loop and loads vbn, vcas and vcm only with
-# gates, so the lock and hold parts leave it out, which halves the devices
-# that every time point evaluates. The function part carries it and ends
-# inside the first window, since the hold part covers the window's end.
+# gates, so the lock part leaves it out, which halves the devices that
+# every time point evaluates. The function part carries it and ends inside
+# the first window.
 proc run_part {part deck forced setting name} {
     set session [meas::spice_open [bench::get dir] $deck $name]
     try {
@@ -147,10 +150,17 @@ proc part_session {session forced part} {
                     break
                 }
             }
-        }
-        hold {
-            lappend windows [read_state $session [expr {$time + $window}]]
-            bench::note "hold: end of the window: code [lindex $windows end 0], lock [lindex $windows end 1]"
+            set table [file join [bench::get dir] loop_lock.txt]
+            set half [expr {[bench::get vddd] / 2.0}]
+            set bits {}
+            for {set bit 0} {$bit < 7} {incr bit} {
+                lappend bits "[expr {1 << $bit}] * (v(code$bit) gt $half)"
+            }
+            meas::spice_cmd $session [join [list \
+                "let code = [join $bits { + }]" \
+                "let locked = v(lock) gt $half" \
+                "set wr_singlescale" "set wr_vecnames" \
+                "wrdata $table code locked"] \n]
         }
         function {
             lappend windows [read_state $session $function_end]
@@ -184,11 +194,11 @@ proc part_deck {part forced} {
 # XSPICE runs these decks with a truncation tolerance of 1. Each part starts
 # at 3 (xtrtol), which takes about a quarter fewer time points, and after a
 # 'timestep too small' starts again at 1, then with a tighter reltol.
-set parts {lock hold function}
+set parts {lock function}
 if {[llength $argv] == 2} {
     lassign $argv part forced
     if {$part ni $parts || ![string is integer -strict $forced]} {
-        error "loop: a part is run as 'loop.tcl lock|hold|function CODE', not \"$argv\""
+        error "loop: a part is run as 'loop.tcl lock|function CODE', not \"$argv\""
     }
     bench::setup
     set result [bench::with_settings "loop $part" $part {{set xtrtol=3} {} {option reltol=5e-5}} \
@@ -206,9 +216,9 @@ set lowest [tcl::mathfunc::min {*}$codes]
 set forced [expr {max(0, $lowest - 1)}]
 bench::note "forcing code $forced, one below the locked codes $codes, and code $lowest"
 
-# THREE PARTS
+# TWO PARTS
 set runs {}
-foreach part $parts code [list $forced $lowest $lowest] {
+foreach part $parts code [list $forced $lowest] {
     set folder [file join $dir $part]
     file delete -force $folder
     file mkdir $folder
@@ -236,11 +246,13 @@ set lock_at_release 0
 foreach part $parts {
     set lock_at_release [expr {max($lock_at_release, [dict get $results $part lock_at_release])}]
 }
-set hold_end [lindex [dict get $results hold windows] end]
 
 # FIGURES
-# The lock part stops at lock, so the held code is the move from the lowest
-# locked code over the hold part's window.
+# The lock part stops at lock, so the held code is the move of the code over
+# the window in which lock rose, from the code that the window started at.
+# The logic still searches in that window, so a count of 127 or 129 steps
+# the code once at the edge that sets lock. Without lock, the hold is the
+# largest distance from the lowest locked code over the part's windows.
 set data [meas::read_table [dict get $results function table]]
 set amplitude [dict create]
 foreach {name end} [list wanted $tone_switch image $function_end] {
@@ -255,7 +267,14 @@ foreach {name end} [list wanted $tone_switch image $function_end] {
     dict set amplitude $name [meas::tone $times $values 2e6]
 }
 set trace [meas::lock_trace [dict get $results lock windows]]
-set held [meas::lock_trace [list [list $lowest 1] $hold_end]]
+set lock_windows [dict get $results lock windows]
+if {[dict get $trace locked]} {
+    set index [expr {[dict get $trace lock_windows] - 1}]
+    set start [expr {$index == 0 ? $forced : [lindex $lock_windows $index-1 0]}]
+    set held [meas::lock_trace [list [list $start 1] [lindex $lock_windows $index]]]
+} else {
+    set held [meas::lock_trace [concat [list [list $lowest 1]] $lock_windows]]
+}
 bench::figure forced_code $forced %d
 bench::figure lock_at_release $lock_at_release %d
 bench::figure lock_windows [dict get $trace lock_windows] %d

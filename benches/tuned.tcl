@@ -2,9 +2,11 @@ source [file join [file dirname [info script]] lib macro.tcl]
 
 # One sweep of both outputs; sign -1 puts Q behind I (the wanted tone), +1
 # ahead of it (the image). The phases are altered in place, so the operating
-# point of the code stays the starting guess of the next analysis.
-proc sweep_plot {session sign} {
-    set table [file join [bench::get dir] sweep.txt]
+# point of the code stays the starting guess of the next analysis. Each
+# sweep's table stays in the run folder for the datasheet's plots.
+proc sweep_plot {session code sign} {
+    set name [expr {$sign < 0 ? "wanted" : "image"}]
+    set table [file join [bench::get dir] sweep_${code}_$name.txt]
     bench::analysis $session [join [list \
         "alter vsqp acphase = [expr {90 * $sign}]" \
         "alter vsqn acphase = [expr {180 + 90 * $sign}]" \
@@ -23,7 +25,7 @@ proc sweep_plot {session sign} {
 proc live_sweep {session_name code sign} {
     upvar 1 $session_name session
     global deck dir
-    if {![catch {sweep_plot $session $sign} table]
+    if {![catch {sweep_plot $session $code $sign} table]
             && [meas::worst [dict get $table gain_i] max] > 1e-3} {
         return $table
     }
@@ -31,7 +33,7 @@ proc live_sweep {session_name code sign} {
     bench::note "code $code: no operating point; solving it again from that of code $neighbour"
     catch {meas::spice_close $session}
     set session [bench::seeded_session $dir $deck filter $code $neighbour]
-    set table [sweep_plot $session $sign]
+    set table [sweep_plot $session $code $sign]
     if {[meas::worst [dict get $table gain_i] max] <= 1e-3} {
         error "tuned: no operating point at code $code"
     }

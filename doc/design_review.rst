@@ -175,8 +175,8 @@ and stands in ``signoff/pending``.
        over 1.5 us; the extracted core's fingers are merged; small-signal
        sessions skip the plain Newton start and go straight to the
        transient operating point once it is needed; the start-up, power
-       and loop runs are shorter, and the loop's lock and hold parts leave
-       out the filter; the cross-coupling fault runs on the drawn core's
+       and loop runs are shorter, and the loop's lock part leaves out the
+       filter; the cross-coupling fault runs on the drawn core's
        own row. Open: CI took 63 minutes and 406 CPU minutes on a clean
        clone (21 Dec 2026), against 30 minutes and 180 CPU minutes, and
        the loop bench still takes about 40% of the CPU time; the README
@@ -248,13 +248,13 @@ and stands in ``signoff/pending``.
      - Partly fixed. XSPICE sets trtol to 1 because of the d_cosim
        instance; every loop part now starts at 3 and falls back to 1 after
        a time-step stop. The port sequence is 9 us instead of 14, and each
-       corner runs three transients side by side: the lock part, forced
-       one code below lock and read until lock, and the hold part, forced
-       at the lowest locked code for one window, both without the filter,
-       which is outside the loop; and the function part, the whole macro
-       at that code with both tones while the loop runs, which ends inside
-       the first window. A corner takes 27 to 42 CPU minutes against 51 at
-       tt before. The transient's cost is in the oscillator's edges, about
+       corner runs two transients side by side: the lock part, forced one
+       code below lock and read until lock, without the filter, which is
+       outside the loop, and whose window in which lock rises gives the
+       hold; and the function part, the whole macro at the lowest locked
+       code with both tones while the loop runs, which ends at 18 us,
+       inside the first window. tt took 21 CPU minutes, against 37 with a
+       separate hold part and 51 before that. The transient's cost is in the oscillator's edges, about
        35 time points each, and in the Newton iterations of every device
        at each point; five times the comparator's node capacitance saved
        only 8% of the iterations.

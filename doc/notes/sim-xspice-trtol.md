@@ -66,3 +66,9 @@ The loop bench now runs three transients a corner instead of two. The lock and h
 | ff_hot | 3 | 1 | 0 | 6.636 dB | 34.86 dB | 1,839 s |
 
 The two whole-macro parts had taken 51 CPU minutes at tt on a quieter machine, with 7.32 dB and 35.22 dB. Without the filter the lock and hold parts ran at about 14 s a simulated microsecond at trtol 1, against 27 s for the function part. At trtol 3 the five corners took 170 CPU minutes in all. The lock part takes the longest, 77 us where lock comes in the second window, as it does from one code below whenever that code's window counts out of band. Every part now starts at an XSPICE trtol of 3 and starts again at 1 after a time-step stop. None of the five corners stopped, ff_cold included, where the whole-macro lock part had stopped at 3.
+
+## Two parts
+
+The hold part repeated the lock part's last window. From one code below, the lock part's first window counts out of band and steps to the lowest locked code, and its second window counts that code from the start, as the hold part did after its release, but for the two reference cycles that a window still counts at the code before the step. Lock and the hold's one step come at that window's last edge in both. The hold is therefore now taken from the window of the lock part in which lock rises (the code at its end against the code it started at), and the hold part is gone. The function part reads each tone over 5 periods instead of 10 (wanted 10 to 12.5 us, image 15.5 to 18 us after the switch at 12.5 us) and ends at 18 us instead of 24. Both reads start more than seven time constants of the filter's poles (0.42 us) after their last change.
+
+`signoff sim` of the loop bench at tt, 21 Dec 2026, on a machine shared with other runs: lock windows 2, hold codes 1, pass gain 7.316 dB, tone rejection 35.23 dB, against 2, 1, 7.315 dB and 35.21 dB with the three parts; 1,252 s of CPU time against 2,220 s, and 14.8 minutes of wall time. The function part took 6.4 minutes for its 18 us and the lock part 14 minutes for its 77 us, about 11 s a simulated microsecond. No part stopped on a time step.
