@@ -10,21 +10,26 @@ source [file join [file dirname [info script]] lib macro.tcl]
 # one thread. The reference domain leaves reset at the second clk_ref edge
 # after rst_n rises (2 us), so the average starts after it and holds the
 # next edge. The update at the window's end, once in 32 us, is left out
-# of both, so the figure is an estimate.
+# of both, so the figure is an estimate. The two runs go side by side, each
+# in a folder of its own.
 
-bench::setup
-set dir [bench::get dir]
-set vdd [bench::get vdd]
-set vddd [bench::get vddd]
+# One batch run of a deck with its control block, a numerical setting put
+# where the block asks for it (SETTING)
+proc run_batch {deck control setting name} {
+    append deck [string map [list SETTING $setting] $control]
+    return [meas::spice_batch [bench::get dir] $deck $name]
+}
 
 # ANALOG MACRO
 # Reset ends at 2 us. The average runs from 6 to 12 us, once the bias, vcm
 # and the oscillator have settled (within 5 us at every corner in the
 # start-up bench). XSPICE's truncation tolerance is 3 first and 1 after a
 # time-step stop, as in the loop bench.
-set deck [bench::head "power: analog macro with tune_ctrl in d_cosim"]
-append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
-append deck [bench::supplies] [bench::macro] [bench::limiter] "
+proc analog_part {} {
+    set vddd [bench::get vddd]
+    set deck [bench::head "power: analog macro with tune_ctrl in d_cosim"]
+    append deck ".include [file join $bench::root benches tune_ctrl_cosim.sp]\n"
+    append deck [bench::supplies] [bench::macro] [bench::limiter] "
 vclk clk_src 0 pulse(0 $vddd 0.5u 2n 2n 498n 1u)
 rclk clk_src clk_ref 1k
 vrst rst_src 0 pwl(0 0 2u 0 2.002u $vddd)
@@ -37,14 +42,7 @@ rsqp vcm in_qp 2k noisy=0
 rsqn vcm in_qn 2k noisy=0
 "
 
-# One batch run of a deck with its control block, a numerical setting put
-# where the block asks for it (SETTING)
-proc run_batch {deck control setting name} {
-    append deck [string map [list SETTING $setting] $control]
-    return [meas::spice_batch [bench::get dir] $deck $name]
-}
-
-set control {.control
+    set control {.control
 SETTING
 save i(vsupply) v(osc)
 tran 2n 12u 0 10n uic
@@ -52,15 +50,18 @@ meas tran analog_current avg i(vsupply) from=6u to=12u
 .endc
 .end
 }
-set text [bench::with_settings power analog {{set xtrtol=3} {}} [list run_batch $deck $control]]
-set analog_ua [expr {-1e6 * [meas::printed_value $text analog_current]}]
+    set text [bench::with_settings power analog {{set xtrtol=3} {}} [list run_batch $deck $control]]
+    return [expr {-1e6 * [meas::printed_value $text analog_current]}]
+}
 
 # MAPPED LOGIC
 # A run that stops on a time step starts again with trtol 1.
-if {![file isfile [file join $bench::root build logic tune_ctrl_mapped.sp]]} {
-    error "power: build/logic/tune_ctrl_mapped.sp is missing; run make first"
-}
-set deck "* power: mapped tune_ctrl on the logic supply
+proc logic_part {} {
+    set vddd [bench::get vddd]
+    if {![file isfile [file join $bench::root build logic tune_ctrl_mapped.sp]]} {
+        error "power: build/logic/tune_ctrl_mapped.sp is missing; run make first"
+    }
+    set deck "* power: mapped tune_ctrl on the logic supply
 .include [bench::get header]
 .include [file join $bench::root build logic tune_ctrl_mapped.sp]
 vlogic vddd 0 $vddd
@@ -81,7 +82,7 @@ ccode6 code6 0 10f
 clock lock 0 10f
 "
 
-set control {SETTING
+    set control {SETTING
 .control
 save i(vlogic) v(code6) v(lock)
 tran 1n 3.1u 0 5n
@@ -91,13 +92,56 @@ meas tran logic_end find v(code6) at=3.09u
 .endc
 .end
 }
-set text [bench::with_settings power logic {{} {.option trtol=1}} [list run_batch $deck $control]]
+    set text [bench::with_settings power logic {{} {.option trtol=1}} [list run_batch $deck $control]]
 
-# A measure just short of the end fails if the run stopped early
-meas::printed_value $text logic_end
-set logic_ua [expr {-1e6 * [meas::printed_value $text logic_current]}]
-if {[meas::printed_value $text logic_code6] < $vddd / 2} {
-    error "power: the mapped logic is not at its reset code 64"
+    # A measure just short of the end fails if the run stopped early
+    meas::printed_value $text logic_end
+    if {[meas::printed_value $text logic_code6] < $vddd / 2} {
+        error "power: the mapped logic is not at its reset code 64"
+    }
+    return [expr {-1e6 * [meas::printed_value $text logic_current]}]
+}
+
+# ONE PART
+set parts {analog logic}
+if {[llength $argv] == 1} {
+    set part [lindex $argv 0]
+    if {$part ni $parts} {
+        error "power: a part is run as 'power.tcl analog|logic', not \"$argv\""
+    }
+    bench::setup
+    meas::write_text [file join [bench::get dir] power_$part.txt] [${part}_part]
+    exit 0
+}
+
+# BOTH PARTS
+bench::setup
+set dir [bench::get dir]
+set vdd [bench::get vdd]
+set vddd [bench::get vddd]
+set runs {}
+foreach part $parts {
+    set folder [file join $dir $part]
+    file delete -force $folder
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    lappend runs $part [open |[list [info nameofexecutable] [info script] $part 2>@stderr] r]
+}
+set ::env(SIGNOFF_DIR) $dir
+set failed {}
+foreach {part channel} $runs {
+    read $channel
+    if {[catch {close $channel} message]} {
+        lappend failed "$part: $message"
+    }
+}
+if {[llength $failed] > 0} {
+    error "power: [join $failed {; }]"
+}
+foreach part $parts {
+    set channel [open [file join $dir $part power_$part.txt]]
+    set ${part}_ua [meas::to_number [string trim [read $channel]] "power: $part current"]
+    close $channel
 }
 
 bench::figure analog_ua $analog_ua
