@@ -72,3 +72,5 @@ The two whole-macro parts had taken 51 CPU minutes at tt on a quieter machine, w
 The hold part repeated the lock part's last window. From one code below, the lock part's first window counts out of band and steps to the lowest locked code, and its second window counts that code from the start, as the hold part did after its release, but for the two reference cycles that a window still counts at the code before the step. Lock and the hold's one step come at that window's last edge in both. The hold is therefore now taken from the window of the lock part in which lock rises (the code at its end against the code it started at), and the hold part is gone. The function part reads each tone over 5 periods instead of 10 (wanted 10 to 12.5 us, image 15.5 to 18 us after the switch at 12.5 us) and ends at 18 us instead of 24. Both reads start more than seven time constants of the filter's poles (0.42 us) after their last change.
 
 `signoff sim` of the loop bench at tt, 21 Dec 2026, on a machine shared with other runs: lock windows 2, hold codes 1, pass gain 7.316 dB, tone rejection 35.23 dB, against 2, 1, 7.315 dB and 35.21 dB with the three parts; 1,252 s of CPU time against 2,220 s, and 14.8 minutes of wall time. The function part took 6.4 minutes for its 18 us and the lock part 14 minutes for its 77 us, about 11 s a simulated microsecond. No part stopped on a time step.
+
+The same bench at ss_cold and ff_hot (`signoff sim`, 21 Dec 2026): ss_cold locked in 2 windows with a hold of 1 code, 7.501 dB and 34.67 dB (three parts: 2, 1, 7.501 dB, 34.64 dB) in 1,541 s of CPU time against 2,509 s; ff_hot locked in 1 window, 6.636 dB and 34.86 dB (6.636 dB, 34.86 dB) in 1,032 s against 1,839 s. At ff_hot the forced code, one below the search's locked codes, counted 127 in the loop, so lock rose in the first window and the count stepped the code up at the same edge. That step is now the hold, 1 code where the separate hold part, forced at the next code up, had shown 0.
