@@ -10,6 +10,9 @@ all: logic-build
 
 include scripts/logic.mk
 include scripts/layout.mk
+include scripts/model.mk
+include scripts/flow.mk
+include scripts/doc.mk
 
 # The loop bench at the typical corner: the macro forced one code below lock
 # and released until lock, beside it the macro forced at the locked code for
@@ -21,6 +24,9 @@ test: all
 	tclsh tests/meas/all.tcl
 	tclsh tests/bench/all.tcl
 	$(MAKE) logic-test
+	$(MAKE) model-test
+	$(MAKE) doc-test
+	$(MAKE) plots-test
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
