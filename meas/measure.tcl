@@ -383,6 +383,20 @@ proc ::meas::window_count {first second last} {
     return [expr {$periods / ($last - $first) * 32e-6}]
 }
 
+# The count over the 32 us window from two rising edges a known number of
+# periods apart
+proc ::meas::span_count {first last periods} {
+    set first [to_number $first "span_count: first edge"]
+    set last [to_number $last "span_count: last edge"]
+    if {![string is integer -strict $periods] || $periods < 1} {
+        error "span_count: periods \"$periods\" is not a positive integer"
+    }
+    if {!($last > $first)} {
+        error "span_count: edges out of order ($first, $last)"
+    }
+    return [expr {$periods / ($last - $first) * 32e-6}]
+}
+
 proc ::meas::locked_codes {counts} {
     if {[catch {dict size $counts} size] || $size == 0} {
         error "locked_codes: expects a non-empty dict code -> count"

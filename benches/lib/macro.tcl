@@ -291,10 +291,10 @@ proc ::bench::limiter {} {
 # The search runs as one transient that is paused at each new code: the
 # macro starts up once, and each code costs only the DAC settling and a
 # few periods. ngspice keeps the mismatch draws of the whole netlist.
-proc ::bench::search_start {session code} {
+proc ::bench::search_start {session code {slow 0}} {
     variable search
     set counts [expr {[info exists search] && [dict exists $search counts] ? [dict get $search counts] : {}}]
-    set search [dict create session $session time 4e-6 code $code counts $counts]
+    set search [dict create session $session time 4e-6 code $code counts $counts slow $slow]
     meas::spice_cmd $session "[code_alters $code]\nstop when time = 4u\ntran 2n 400u 0 10n uic"
     return [count_window $session 4e-6 $code]
 }
@@ -319,9 +319,11 @@ proc ::bench::count_at {code} {
 # rise. Any code near lock gives five rises in 1.5 us (3.3 MHz and up). A
 # stretch with fewer is still starting up (the bias settles slowest at
 # 1.08 V and -40 C), so up to three more stretches follow and the last one
-# counts.
+# counts. A search started with slow set counts an oscillator down to
+# 1.7 MHz as well (count_slow).
 proc ::bench::count_window {session start code} {
     variable search
+    set slow [expr {[dict exists $search slow] && [dict get $search slow]}]
     set half [expr {[get vdd] / 2.0}]
     for {set stretch 0} {$stretch < 4} {incr stretch} {
         set stop [expr {$start + 1.5e-6}]
@@ -338,6 +340,10 @@ proc ::bench::count_window {session start code} {
         if {![string match "*rise_count*failed*" $text]} {
             break
         }
+        if {$slow && $stretch > 0} {
+            set text [count_slow $session $stop $code]
+            break
+        }
         note "code $code: fewer than five rises from $from s, running on"
         set start $stop
     }
@@ -346,6 +352,96 @@ proc ::bench::count_window {session start code} {
     note "code $code: count [format %.2f $count]"
     dict set search counts $code $count
     return $count
+}
+
+# After two stretches with fewer than five rises, the oscillator is slow
+# rather than starting up: it runs on for 3 us, which holds five rises down
+# to 1.7 MHz, and the first two periods must agree within 0.5%, as in
+# count_sweep. Returns the text of the measures that count_window reads.
+proc ::bench::count_slow {session start code} {
+    variable search
+    set half [expr {[get vdd] / 2.0}]
+    for {set attempt 1} {$attempt <= 3} {incr attempt} {
+        set stop [expr {$start + 3e-6}]
+        set from [format %.6g $start]
+        set to [format %.6g $stop]
+        note "code $code: fewer than five rises in 1.5 us, counting from $from to $to s"
+        set text [meas::spice_cmd $session [join [list \
+            "stop when time = $to" resume \
+            "meas tran rise_count when v(osc)=$half rise=5 from=$from to=$to" \
+            "meas tran rise_first when v(osc)=$half rise=1 from=$from to=$to" \
+            "meas tran rise_second when v(osc)=$half rise=2 from=$from to=$to" \
+            "meas tran rise_third when v(osc)=$half rise=3 from=$from to=$to" \
+            "meas tran rise_last when v(osc)=$half rise=last from=$from to=$to"] \n]]
+        dict set search time $stop
+        set first [meas::printed_value $text rise_first]
+        set second [meas::printed_value $text rise_second]
+        set third [meas::printed_value $text rise_third]
+        if {abs(($second - $first) - ($third - $second)) <= 0.0025 * ($third - $first)} {
+            return $text
+        }
+        set start $stop
+    }
+    error "bench: code $code gives no two periods that agree within 0.5%"
+}
+
+# A code of a sweep after the search settles for 0.75 us (2 us after a
+# jump of more than eight codes, as in count_at) and is counted over two
+# periods. On the search deck at tt, with codes 59, then 0, 8, ..., 127
+# each held for 4 us (21 Dec 2026), two periods from 0.75 us on were within
+# 0.09% of the settled count at every code, the jump from 59 to 0 included;
+# a code step is 0.75%. The two periods must agree within 0.5%, and a pair
+# that disagrees is dropped for the next one: with the oscillator's
+# capacitor doubled at ff_cold, code 0 right after a jump from code 122
+# counted 129 over one period, where code 8 counted 69. Every pause of the
+# transient cuts its time step, so each pair is read in one stretch sized
+# from the nearest code counted so far.
+proc ::bench::count_sweep {code} {
+    variable search
+    set session [dict get $search session]
+    set nearest ""
+    dict for {other count} [dict get $search counts] {
+        if {$nearest eq "" || abs($other - $code) < abs($nearest - $code)} {
+            set nearest $other
+        }
+    }
+    set expected [expr {[dict get $search counts $nearest] * exp(0.0075 * ($code - $nearest))}]
+    set stretch [expr {3.2 * 32e-6 / $expected}]
+    set settle [expr {abs($code - [dict get $search code]) > 8 ? 2e-6 : 0.75e-6}]
+    set start [expr {[dict get $search time] + $settle}]
+    meas::spice_cmd $session [code_alters $code]
+    dict set search code $code
+    set half [expr {[get vdd] / 2.0}]
+    for {set attempt 1} {$attempt <= 6} {incr attempt} {
+        set from [format %.6g $start]
+        set stop [expr {$start + $stretch}]
+        set to [format %.6g $stop]
+        set text [meas::spice_cmd $session [join [list \
+            "stop when time = $to" resume \
+            "meas tran sweep_first when v(osc)=$half rise=1 from=$from to=$to" \
+            "meas tran sweep_second when v(osc)=$half rise=2 from=$from to=$to" \
+            "meas tran sweep_third when v(osc)=$half rise=3 from=$from to=$to"] \n] \
+            {sweep_first sweep_second sweep_third}]
+        dict set search time $stop
+        if {[string match "*sweep_third*failed*" $text]} {
+            note "code $code: fewer than three rises from $from s, running on"
+            set stretch [expr {2.0 * $stretch}]
+            set start $stop
+            continue
+        }
+        set first [meas::printed_value $text sweep_first]
+        set second [meas::printed_value $text sweep_second]
+        set third [meas::printed_value $text sweep_third]
+        if {abs(($second - $first) - ($third - $second)) <= 0.0025 * ($third - $first)} {
+            set count [meas::span_count $first $third 2]
+            note "code $code: count [format %.2f $count]"
+            dict set search counts $code $count
+            return $count
+        }
+        note "code $code: periods of [format %.4g [expr {$second - $first}]] and [format %.4g [expr {$third - $second}]] s from $from s disagree, running on"
+        set start $stop
+    }
+    error "bench: code $code gives no two periods that agree within 0.5%"
 }
 
 # The locked codes of the macro at this corner and sample (see
@@ -395,8 +491,10 @@ proc ::bench::first_code {} {
 # ngspice stops now and then with 'timestep too small' when a Newton solve
 # across a comparator edge diverges, at a time that moves with any numerical
 # setting. A failed search is run again in a new session with another
-# setting, and keeps the counts found so far.
-proc ::bench::search {deck dir {widen both}} {
+# setting, and keeps the counts found so far. The codes of sweep, if any,
+# are counted after the search in the same transient (count_sweep), and
+# slow lets the search count an oscillator below 3.3 MHz (count_window).
+proc ::bench::search {deck dir {widen both} {sweep {}} {slow 0}} {
     set counts [dict create]
     set settings {{} {.option trtol=1} {.option reltol=5e-5}}
     set attempt 0
@@ -405,12 +503,17 @@ proc ::bench::search {deck dir {widen both}} {
         try {
             if {[dict size $counts] == 0} {
                 set code [first_code]
-                dict set counts $code [search_start $session $code]
+                dict set counts $code [search_start $session $code $slow]
             } else {
                 set code [lindex [dict keys $counts] end]
-                search_start $session $code
+                search_start $session $code $slow
             }
             set result [meas::search_locked ::bench::count_at $counts $widen]
+            foreach code $sweep {
+                if {![dict exists $result counts $code]} {
+                    dict set result counts $code [count_sweep $code]
+                }
+            }
             meas::spice_close $session
             return $result
         } trap {} {message} {
