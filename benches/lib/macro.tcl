@@ -356,13 +356,16 @@ proc ::bench::count_window {session start code} {
 
 # After two stretches with fewer than five rises, the oscillator is slow
 # rather than starting up: it runs on for 3 us, which holds five rises down
-# to 1.7 MHz, and the first two periods must agree within 0.5%, as in
-# count_sweep. Returns the text of the measures that count_window reads.
+# to 1.7 MHz, and twice as long again while it gives fewer (a full
+# capacitor's oscillator ran at 1.4 MHz at ss_cold). The first two periods
+# must agree within 0.5%, as in count_sweep. Returns the text of the
+# measures that count_window reads.
 proc ::bench::count_slow {session start code} {
     variable search
     set half [expr {[get vdd] / 2.0}]
-    for {set attempt 1} {$attempt <= 3} {incr attempt} {
-        set stop [expr {$start + 3e-6}]
+    set span 3e-6
+    for {set attempt 1} {$attempt <= 4} {incr attempt} {
+        set stop [expr {$start + $span}]
         set from [format %.6g $start]
         set to [format %.6g $stop]
         note "code $code: fewer than five rises in 1.5 us, counting from $from to $to s"
@@ -372,8 +375,13 @@ proc ::bench::count_slow {session start code} {
             "meas tran rise_first when v(osc)=$half rise=1 from=$from to=$to" \
             "meas tran rise_second when v(osc)=$half rise=2 from=$from to=$to" \
             "meas tran rise_third when v(osc)=$half rise=3 from=$from to=$to" \
-            "meas tran rise_last when v(osc)=$half rise=last from=$from to=$to"] \n]]
+            "meas tran rise_last when v(osc)=$half rise=last from=$from to=$to"] \n] \
+            {rise_count rise_first rise_second rise_third rise_last}]
         dict set search time $stop
+        if {[string match "*rise_count*failed*" $text]} {
+            set span [expr {2.0 * $span}]
+            continue
+        }
         set first [meas::printed_value $text rise_first]
         set second [meas::printed_value $text rise_second]
         set third [meas::printed_value $text rise_third]
@@ -382,7 +390,7 @@ proc ::bench::count_slow {session start code} {
         }
         set start $stop
     }
-    error "bench: code $code gives no two periods that agree within 0.5%"
+    error "bench: code $code gives no five rises, or no two periods that agree within 0.5%, in [format %.3g $span] s"
 }
 
 # A code of a sweep after the search settles for 0.75 us (2 us after a
