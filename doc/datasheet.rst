@@ -264,8 +264,10 @@ only by rst_n.
 The loop testbench uses the port only to force a code. It shifts the code in
 before test_en has reached the logic, which is enough to force because the
 shift register does not wait for test_en, but it does not read test_out. The
-read-back of forced codes is checked on the RTL and the mapped netlist by
-the Icarus testbenches of ``make logic-test``, not on transistors.
+read-back of forced codes is checked with the protocol's timing by the
+logic testbench around the real-number model (the logic_readback row), and
+on the RTL and the mapped netlist by the Icarus testbenches of ``make
+logic-test``, not on transistors.
 
 Integration notes
 -----------------
@@ -289,9 +291,10 @@ Integration notes
   the test port. While test_en is high, osc_out carries osc/4 (1 MHz at
   lock), and the search is stopped.
 - After the supply ramp the macro needs the start-up time of the startup
-  row, and then the search from code 64 (see the tuning loop). Lock from
-  reset is held to its limit on the real-number model, which has not run
-  yet.
+  row, and then the search from code 64 (see the tuning loop). On the
+  real-number model the search from reset took 4 windows at tt and 57 at
+  ss_hot and ff_cold, where the locked code lies furthest from 64, against
+  a limit of 100; from any starting code at tt it took at most 65.
 
 Drawn core
 ----------
@@ -302,7 +305,7 @@ from the kit's device generators, with I and Q as mirror images,
 common-centroid input and detector pairs, and interleaved unit MIM arrays.
 It measures 611 by 509 um (310,780 um2).
 
-In the CI run of 58eeec9 (21 Dec 2026), ``signoff run
+In the CI run of f71f99c (21 Dec 2026), ``signoff run
 signoff/nelif_core.toml`` ended with SIGNOFF PASS. The core has zero DRC
 errors and matches its schematic in LVS. Its planted dropped connection
 fails LVS, and its planted cross-coupling fault fails the core's image
@@ -330,159 +333,11 @@ The limits are the specification's. Each figure names its source:
 Figures of the CI run
 ~~~~~~~~~~~~~~~~~~~~~
 
-These are the figures of the CI run of commit 58eeec9 (21 Dec 2026,
-``signoff run`` under ``make check`` on a clean clone), which ended SIGNOFF
-OPEN with every failed row in ``signoff/pending``. The worst corner is the
-one with the least margin to the limit.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 16 12 28 14 8
-
-   * - Row
-     - Limit
-     - tt
-     - Worst corner
-     - Source
-     - Status
-   * - centre_tuned
-     - at most 4%
-     - 0.71%
-     - 13.71% at ss_cold, 5.00% at ss_hot, 4.84% at ff_hot
-     - extracted core
-     - not met
-   * - centre_tuned_mismatch (project)
-     - at most 4%
-     - 0.69 to 12.35% over 20 samples
-     - 12.35%, 10 samples outside
-     - extracted core
-     - not met
-   * - image_rejection
-     - at least 22 dB
-     - 34.94 dB
-     - 33.98 dB at ss_cold
-     - extracted core
-     - met
-   * - image_rejection_mismatch
-     - at least 22 dB
-     - 30.39 dB, worst of 20 samples
-     -
-     - extracted core
-     - met
-   * - noise
-     - at most 100 nV/rtHz
-     - 76.41 nV/rtHz
-     - 92.85 nV/rtHz at ff_hot
-     - extracted core
-     - met
-   * - bandwidth (project)
-     - 0.954 to 1.166 MHz
-     - 1.089 MHz
-     - 1.260 MHz at ss_cold, 1.179 MHz at ss_hot
-     - extracted core
-     - not met
-   * - hd3
-     - at most -30 dBc
-     - -40.34 dBc
-     - -35.28 dBc at ff_cold
-     - schematic with loads
-     - met
-   * - power
-     - at most 400 uW
-     - 302.7 uW
-     - tt only
-     - schematic with loads
-     - met
-   * - function_typical, function
-     - at least 22 dB
-     - 35.21 dB
-     - 34.64 dB at ss_cold
-     - schematic with loads
-     - met
-   * - function_pass_typical, function_pass
-     - at least 3 dB
-     - 7.32 dB
-     - 6.64 dB at ff_hot
-     - schematic with loads
-     - met
-   * - lock_windows
-     - at most 3 windows
-     - 2
-     - 2 at tt and ss_cold, 1 elsewhere
-     - schematic
-     - met
-   * - lock_hold
-     - at most 1 code
-     - 1
-     - 1 at tt and ss_cold, 0 elsewhere
-     - schematic
-     - met
-   * - dac_step
-     - at most 1%
-     - 0.72%
-     - 0.950% at ff_cold
-     - extracted core
-     - met
-   * - dac_range
-     - at least 2%
-     - 34.9%
-     - 6.78% at ss_hot
-     - extracted core
-     - met
-   * - cmfb_stability
-     - at least 45 deg
-     - 60.1 deg
-     - 52.0 deg at ff_cold
-     - schematic core
-     - met
-   * - node1_common_mode (project)
-     - at most 40 mV
-     - 11.5 mV
-     - 24.9 mV at ss_hot
-     - schematic core
-     - met
-   * - startup
-     - at most 10 us
-     - 3.89 us
-     - 4.44 us at ss_cold
-     - extracted core
-     - met
-   * - core_image_rejection (drawn core alone)
-     - at least 22 dB
-     - 35.05 dB
-     - 29.60 dB at ff_cold
-     - extracted core alone
-     - met
-   * - image_rejection_typical_stretch
-     - at least 33 dB
-     - 34.94 dB
-     - tt only
-     - extracted core
-     - met (stretch)
-   * - hd3_stretch
-     - at most -40 dBc
-     - -40.34 dBc
-     - -35.28 dBc at ff_cold
-     - schematic with loads
-     - not met (stretch)
-   * - lock_from_reset_model, model_agreement
-     - at most 100 windows and at most 1.5%
-     -
-     -
-     - model
-     - not run
-   * - logic_bench, logic_reset, logic_readback
-     - 0 failures, unknown outputs, wrong codes
-     -
-     -
-     - logic
-     - not run
-   * - flow_violations, flow_setup_slack, flow_hold_slack
-     - 0 violations and at least 0 ns of slack
-     -
-     -
-     - logic flow
-     - not run
+The table under "Figures at every corner" gives the figures of the CI run
+of commit f71f99c (21 Dec 2026, ``signoff run`` under ``make check`` on a
+clean clone), which ended SIGNOFF OPEN for ``signoff/nelif.toml`` with
+every failed row in ``signoff/pending``, and SIGNOFF PASS for
+``signoff/nelif_core.toml``.
 
 Three rows are not met, the binding row centre_tuned and the project's own
 rows centre_tuned_mismatch and bandwidth:
@@ -497,9 +352,8 @@ rows centre_tuned_mismatch and bandwidth:
 - The bandwidth follows the centre, 1.260 MHz at ss_cold and 1.179 MHz at
   ss_hot against at most 1.166 MHz.
 
-The model, the logic testbench around it and the flow on ``tune_ctrl`` are
-not built yet, so their eight rows have no figure. ``signoff/pending`` gives
-the reasons and the attempts for every open row.
+``signoff/pending`` gives the reasons and the three attempts for every open
+row.
 
 Note the following about the figures:
 
@@ -507,37 +361,41 @@ Note the following about the figures:
   analysis, and the loop is clocked.
 - The power adds the logic's supply current from the mapped netlist over
   1 us of counting, an estimate, to the analog current over one window.
-- lock_hold is 1 at tt and ss_cold because the logic still searches in the
-  window that sets lock, so a count of 127 or 129 steps the code once.
-- In that run the loop rows came from three transients at each corner, with
+- lock_hold is 1 at every corner because the logic still searches in the
+  window that sets lock, so a count of 127 or 129 steps the code once at
+  the edge that sets lock.
+- The loop rows come from two transients at each corner, with
   ``tune_ctrl`` in d_cosim and the test port forcing a code until 9 us. The
-  lock part was forced one code below the lowest locked code and read window
-  by window until lock, and the hold part was forced at that code for one
-  window. The function part ran the whole macro forced at that code with the
-  wanted tone and then the image, each read over 10 periods while the loop
-  ran.
+  lock part is forced one code below the lowest locked code and read window
+  by window until lock, and the window in which lock rises gives the hold.
+  The function part runs the whole macro forced at the lowest locked code
+  with the wanted tone and then the image, each read over 5 periods while
+  the loop runs.
+- The model rows run the real-number model in Icarus on a table that the
+  model testbench makes at the same corner: the oscillator's frequency at
+  every eighth code and around lock from transients of the oscillator with
+  its bias and DAC, and the centre, Q and gain from .ac of the whole macro
+  with the extracted core. The model locks at the transistors' own code at
+  every corner, so model_agreement is the error of the model's filter at
+  that code.
 - signoff marks the tuned rows "on the schematic" in its own tables, because
   every cell of the macro except the drawn core is simulated from its
   schematic. The tuned testbench stops when its netlist holds no extracted
   core.
 
-Figures of the latest runs
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Figures at every corner
+~~~~~~~~~~~~~~~~~~~~~~~
 
-The table below is generated from the output folders of ``signoff run`` or
-``signoff sim`` by ``scripts/datasheet_table.tcl`` (``make
-datasheet-table``), and its title names the run folders and their date. A
-``signoff sim`` runs one testbench at the corners it is given, and the
-corners it left out read "not run". A row's status is signoff's verdict at
-the corners that ran. The plots are drawn from the same run folders by
-``scripts/datasheet_plots.py`` (``make plots``), and each caption names its
-run.
+The table below is generated from the output folders of the CI run named
+above by ``scripts/datasheet_table.tcl`` (``make datasheet-table``), and
+its title names the run folders and their date. The plots are drawn from
+the same run folders by ``scripts/datasheet_plots.py`` (``make plots``),
+and each caption names its run.
 
 .. include:: datasheet_results.rst
 
 .. include:: plots/response.rst
 
-.. include:: plots/lock.rst
+.. include:: plots/model.rst
 
-The plot of oscillator frequency and centre against code comes from the
-model testbench, which has not run yet.
+.. include:: plots/lock.rst

@@ -177,10 +177,12 @@ and stands in ``signoff/pending``.
        transient operating point once it is needed; the start-up, power
        and loop runs are shorter, and the loop's lock part leaves out the
        filter; the cross-coupling fault runs on the drawn core's
-       own row. Open: CI took 63 minutes and 406 CPU minutes on a clean
-       clone (21 Dec 2026), against 30 minutes and 180 CPU minutes, and
-       the loop bench still takes about 40% of the CPU time; the README
-       gives its times.
+       own row; the loop's hold comes from its lock part. Open: CI took
+       64 minutes and 377 CPU minutes on a clean clone of f71f99c (21 Dec
+       2026), with the model, logic and flow benches, against 30 minutes
+       and 180 CPU minutes; the loop and model benches, whose transients
+       carry the oscillator, take about half of it. The README gives each
+       bench's times.
      - CI time and each bench's CPU time in the README
    * - R3-5
      - moderate
