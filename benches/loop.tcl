@@ -217,25 +217,7 @@ set forced [expr {max(0, $lowest - 1)}]
 bench::note "forcing code $forced, one below the locked codes $codes, and code $lowest"
 
 # TWO PARTS
-set runs {}
-foreach part $parts code [list $forced $lowest] {
-    set folder [file join $dir $part]
-    file delete -force $folder
-    file mkdir $folder
-    set ::env(SIGNOFF_DIR) $folder
-    lappend runs $part [open |[list [info nameofexecutable] [info script] $part $code 2>@stderr] r]
-}
-set ::env(SIGNOFF_DIR) $dir
-set failed {}
-foreach {part channel} $runs {
-    read $channel
-    if {[catch {close $channel} message]} {
-        lappend failed "$part: $message"
-    }
-}
-if {[llength $failed] > 0} {
-    error "loop: [join $failed {; }]"
-}
+bench::run_parts [info script] loop [dict create lock [list lock $forced] function [list function $lowest]]
 set results [dict create]
 foreach part $parts {
     set channel [open [file join $dir $part loop_$part.dict]]

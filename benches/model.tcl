@@ -1,42 +1,6 @@
 source [file join [file dirname [info script]] lib macro.tcl]
 source [file join [file dirname [info script]] lib model.tcl]
 
-# One .ac sweep of the I output; sign -1 puts Q behind I (the wanted tone),
-# +1 ahead of it (the image). Each sweep stays in the run folder.
-proc sweep_plot {session code sign} {
-    set name [expr {$sign < 0 ? "wanted" : "image"}]
-    set table [file join [bench::get dir] sweep_${code}_$name.txt]
-    bench::analysis $session [join [list \
-        "alter vsqp acphase = [expr {90 * $sign}]" \
-        "alter vsqn acphase = [expr {180 + 90 * $sign}]" \
-        "ac lin 240 25k 6e6" \
-        "let gain_i = mag(v(out_ip,out_in))" \
-        "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $table gain_i"] \n]
-    return [meas::read_table $table]
-}
-
-# A dead sweep (gains near 1e-16) means that no operating point was found.
-# It is solved again in a new session from the operating point of the
-# neighbouring code, and fails the bench if it is dead again.
-proc live_sweep {session_name code sign} {
-    upvar 1 $session_name session
-    global deck dir
-    if {![catch {sweep_plot $session $code $sign} table]
-            && [meas::worst [dict get $table gain_i] max] > 1e-3} {
-        return $table
-    }
-    set neighbour [expr {$code > 0 ? $code - 1 : 1}]
-    bench::note "code $code: no operating point; solving it again from that of code $neighbour"
-    catch {meas::spice_close $session}
-    set session [bench::seeded_session $dir $deck filter $code $neighbour]
-    set table [sweep_plot $session $code $sign]
-    if {[meas::worst [dict get $table gain_i] max] <= 1e-3} {
-        error "model: no operating point at code $code"
-    }
-    return $table
-}
-
 # Runs a tool in the run folder with its output in a log, and fails with
 # the log's end when the tool fails
 proc run_tool {dir log command} {
@@ -93,7 +57,7 @@ set rows {}
 set transistor_centres [dict create]
 foreach code [lsort -integer [dict keys $counts]] {
     meas::spice_cmd $session [bench::code_alters $code]
-    set wanted [live_sweep session $code -1]
+    set wanted [bench::live_sweep session $deck $code -1]
     set fit [model::fit [dict get $wanted frequency] [dict get $wanted gain_i]]
     set osc_hz [expr {[dict get $counts $code] / 32e-6}]
     lappend rows [list $code $osc_hz [dict get $fit centre_hz] [dict get $fit f0_hz] \
@@ -102,7 +66,7 @@ foreach code [lsort -integer [dict keys $counts]] {
         $code [expr {$osc_hz / 1e6}] [expr {[dict get $fit centre_hz] / 1e6}] \
         [expr {[dict get $fit f0_hz] / 1e6}] [dict get $fit q] [dict get $fit gain]]
     if {$code in $locked} {
-        set image [live_sweep session $code 1]
+        set image [bench::live_sweep session $deck $code 1]
         set band [meas::passband {*}[model::both_sides \
             [dict get $wanted frequency] [dict get $wanted gain_i] \
             [dict get $image frequency] [dict get $image gain_i]]]

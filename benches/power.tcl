@@ -119,25 +119,11 @@ bench::setup
 set dir [bench::get dir]
 set vdd [bench::get vdd]
 set vddd [bench::get vddd]
-set runs {}
+set arguments [dict create]
 foreach part $parts {
-    set folder [file join $dir $part]
-    file delete -force $folder
-    file mkdir $folder
-    set ::env(SIGNOFF_DIR) $folder
-    lappend runs $part [open |[list [info nameofexecutable] [info script] $part 2>@stderr] r]
+    dict set arguments $part [list $part]
 }
-set ::env(SIGNOFF_DIR) $dir
-set failed {}
-foreach {part channel} $runs {
-    read $channel
-    if {[catch {close $channel} message]} {
-        lappend failed "$part: $message"
-    }
-}
-if {[llength $failed] > 0} {
-    error "power: [join $failed {; }]"
-}
+bench::run_parts [info script] power $arguments
 foreach part $parts {
     set channel [open [file join $dir $part power_$part.txt]]
     set ${part}_ua [meas::to_number [string trim [read $channel]] "power: $part current"]

@@ -1,45 +1,5 @@
 source [file join [file dirname [info script]] lib macro.tcl]
 
-# One sweep of both outputs; sign -1 puts Q behind I (the wanted tone), +1
-# ahead of it (the image). The phases are altered in place, so the operating
-# point of the code stays the starting guess of the next analysis. Each
-# sweep's table stays in the run folder for the datasheet's plots.
-proc sweep_plot {session code sign} {
-    set name [expr {$sign < 0 ? "wanted" : "image"}]
-    set table [file join [bench::get dir] sweep_${code}_$name.txt]
-    bench::analysis $session [join [list \
-        "alter vsqp acphase = [expr {90 * $sign}]" \
-        "alter vsqn acphase = [expr {180 + 90 * $sign}]" \
-        "ac lin 240 25k 6e6" \
-        "let gain_i = mag(v(out_ip,out_in))" \
-        "let gain_q = mag(v(out_qp,out_qn))" \
-        "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $table gain_i gain_q"] \n]
-    return [meas::read_table $table]
-}
-
-# A dead sweep (gains near 1e-16) means that no operating point was found,
-# not even by the transient fallback. Such a sweep is solved again in a new
-# session from the operating point of the neighbouring code, and fails the
-# bench if it is dead again.
-proc live_sweep {session_name code sign} {
-    upvar 1 $session_name session
-    global deck dir
-    if {![catch {sweep_plot $session $code $sign} table]
-            && [meas::worst [dict get $table gain_i] max] > 1e-3} {
-        return $table
-    }
-    set neighbour [expr {$code > 0 ? $code - 1 : 1}]
-    bench::note "code $code: no operating point; solving it again from that of code $neighbour"
-    catch {meas::spice_close $session}
-    set session [bench::seeded_session $dir $deck filter $code $neighbour]
-    set table [sweep_plot $session $code $sign]
-    if {[meas::worst [dict get $table gain_i] max] <= 1e-3} {
-        error "tuned: no operating point at code $code"
-    }
-    return $table
-}
-
 proc at_frequency {table column frequency} {
     set index 0
     foreach point [dict get $table frequency] {
@@ -70,8 +30,8 @@ set noises {}
 set bandwidths {}
 foreach code $codes {
     meas::spice_cmd $session [bench::code_alters $code]
-    set wanted [live_sweep session $code -1]
-    set image [live_sweep session $code 1]
+    set wanted [bench::live_sweep session $deck $code -1]
+    set image [bench::live_sweep session $deck $code 1]
 
     set frequencies {}
     set magnitudes {}

@@ -286,6 +286,75 @@ proc ::bench::limiter {} {
     return $text
 }
 
+# FILTER SWEEPS
+
+# One sweep of both outputs; sign -1 puts Q behind I (the wanted tone), +1
+# ahead of it (the image). The phases are altered in place, so the operating
+# point of the code stays the starting guess of the next analysis. Each
+# sweep's table stays in the run folder for the datasheet's plots.
+proc ::bench::sweep_plot {session code sign} {
+    set name [expr {$sign < 0 ? "wanted" : "image"}]
+    set table [file join [get dir] sweep_${code}_$name.txt]
+    analysis $session [join [list \
+        "alter vsqp acphase = [expr {90 * $sign}]" \
+        "alter vsqn acphase = [expr {180 + 90 * $sign}]" \
+        "ac lin 240 25k 6e6" \
+        "let gain_i = mag(v(out_ip,out_in))" \
+        "let gain_q = mag(v(out_qp,out_qn))" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata $table gain_i gain_q"] \n]
+    return [meas::read_table $table]
+}
+
+# A dead sweep (gains near 1e-16) means that no operating point was found,
+# not even by the transient fallback. Such a sweep is solved again in a new
+# session from the operating point of the neighbouring code, and fails the
+# bench if it is dead again. The new session replaces the caller's.
+proc ::bench::live_sweep {session_name deck code sign} {
+    upvar 1 $session_name session
+    if {![catch {sweep_plot $session $code $sign} table]
+            && [meas::worst [dict get $table gain_i] max] > 1e-3} {
+        return $table
+    }
+    set neighbour [expr {$code > 0 ? $code - 1 : 1}]
+    note "code $code: no operating point; solving it again from that of code $neighbour"
+    catch {meas::spice_close $session}
+    set session [seeded_session [get dir] $deck filter $code $neighbour]
+    set table [sweep_plot $session $code $sign]
+    if {[meas::worst [dict get $table gain_i] max] <= 1e-3} {
+        error "bench: no operating point at code $code"
+    }
+    return $table
+}
+
+# PARTS SIDE BY SIDE
+
+# Runs the calling bench script once for each part, side by side, each with
+# the arguments given for it and in a folder of its own under the run
+# folder, and fails with every part's error once all have ended.
+proc ::bench::run_parts {script what arguments} {
+    set dir [get dir]
+    set runs {}
+    dict for {part words} $arguments {
+        set folder [file join $dir $part]
+        file delete -force $folder
+        file mkdir $folder
+        set ::env(SIGNOFF_DIR) $folder
+        lappend runs $part [open |[list [info nameofexecutable] $script {*}$words 2>@stderr] r]
+    }
+    set ::env(SIGNOFF_DIR) $dir
+    set failed {}
+    foreach {part channel} $runs {
+        read $channel
+        if {[catch {close $channel} message]} {
+            lappend failed "$part: $message"
+        }
+    }
+    if {[llength $failed] > 0} {
+        error "$what: [join $failed {; }]"
+    }
+}
+
 # TRIM SEARCH
 
 # The search runs as one transient that is paused at each new code: the
