@@ -24,7 +24,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # CLOCK TREE
 # The Liberty fanout limit of 8 holds for the clock nets as well.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 100                  # within the 50 to 200 that served on this platform
 
 # ROUTING
 # Tracks on the cells' own grid, which the platform's tracks miss.

@@ -131,7 +131,8 @@ the model then finds no lock in 128 windows at tt and ss_cold (ss_cold run
 on a patched copy with `signoff sim`), so lock_from_reset_model fails and
 the fault is caught. At ff_cold the DAC's range still reaches a count of
 128 with the doubled capacitor, near code 118, and the row passes there;
-that corner is a listed miss in `signoff/pending`.
+that corner is a known miss, recorded in the note on the planted
+oscillator fault.
 
 The flow routes tune_ctrl with no violation. Its GDS is not run through
 KLayout's DRC in CI; a run of the flow's own DRC by hand gave 15 errors,
@@ -146,8 +147,7 @@ of counting, an estimate, to the analog current over one window.
 
 The limits are the specification's. Every part of the specification is
 built; the rows not met are listed with their values, reasons and three
-recorded attempts in `signoff/pending`, which CI prints, beside the planted
-fault's listed miss at ff_cold. The
+recorded attempts in `signoff/pending`, which CI prints. The
 oscillator is still the first cut's: its comparator delay, about 10 ns, is
 trimmed out only at tt, and its two threshold pairs spread the period by
 7.3% over mismatch. A second oscillator with one switched-reference

@@ -28,3 +28,11 @@ The fault is caught by the row as a whole, which fails at four of the five corne
 ## Miscount seen
 
 In the ff_cold run the sweep counted 129 at code 0 right after the jump from code 122, where code 8 counted 69, from a single period. The sweep now reads two periods and drops a pair that disagrees by more than 0.5%, and so does the search's count of a slow oscillator.
+
+## In CI
+
+In the clean-clone CI run of f71f99c (21 Dec 2026) the fault ran at all five corners. The row failed at tt, ss_cold, ss_hot and ff_hot (128 windows, no lock) and passed at ff_cold (lock at code 118 in 55 windows), so signoff counted the fault caught and the ff_cold corner stays a known miss, recorded here and in the README.
+
+The first CI run of that day crashed the bench under the fault at ss_cold: after a time-step restart the search's slow count met 1.4 MHz at code 16, where 3 us holds only four rises, and its five-rise measure was not allowed to fail. The slow count now runs on, doubling its span, until five rises are in (commit f71f99c); a patched-copy run at ss_cold then counted code 16 at 45.63 against 45.67 before the restart, and the row failed there as it should.
+
+In the same CI run the transistor search under the fault at ff_cold counted 138.35 at code 8, its first code, against 68.61 at code 7 and 64.50 at code 0, and so reported code 8 as the transistor code. That first count, from 7 to 10 us, after start-up, is about twice the true one, and its cause has not been traced. Whether such a count can occur in the good design's searches, which share the procedure, has not been checked.
